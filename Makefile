@@ -1,0 +1,33 @@
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON ?= python3
+export OMP_NUM_THREADS = 1
+
+LAYOUT_SOURCES = $(wildcard layout/*.tcl)
+CELLS = bitcell_probe
+GDS = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all layouts signoff test unit clean
+
+all: layouts
+
+layouts: $(GDS)
+
+$(GDS) &: $(LAYOUT_SOURCES)
+	@mkdir -p build
+	BUILD_DIR=build $(MAGIC) layout/build.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+
+signoff: all
+	signoff run signoff/bensup.toml
+
+unit:
+	@mkdir -p build
+	$(MAGIC) tests/test_generators.tcl > build/test_generators.log 2>&1 || (cat build/test_generators.log; exit 1)
+	@grep "^test_generators:" build/test_generators.log
+	tclsh tests/test_kit_header.tcl > build/test_kit_header.log 2>&1 || (cat build/test_kit_header.log; exit 1)
+	@grep "^test_kit_header:" build/test_kit_header.log
+
+test: all unit signoff
+
+clean:
+	rm -rf build

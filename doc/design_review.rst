@@ -1,0 +1,67 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the statement of work and the plan. Each finding below came with a failing case worked on schematic devices of the sky130A kit. The plan was changed for each one and no limit was changed. The last column names the test or run that covers the finding, or says that the part is not built yet.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - With the pull-downs shrunk to the access width (cell ratio 1), read SNM at ss, 1.4 V is still about 171 mV mean minus 3 sigma at 125 C against the 40 mV floor, so the pull-down fault passes read_snm.
+     - high
+     - The cell is not weakened and no bar is invented. The fault patch is built as planned. If the extracted run confirms that read_snm still holds, the fault stays pending as a listed miss with its figure, and the datasheet states that the floor does not guard the cell ratio on SKY130.
+     - Not built yet: the snm bench and the pull-down fault patch.
+   * - DR2
+     - trnoise sized at 1.8 V needs a 30 to 60 ps step, which makes one start-up ramp of the tile take about 1,000 s.
+     - high
+     - Noise is sized inside the decision window (VDD of roughly 0.5 to 0.9 V for a 1 us ramp), with a 10 to 50 ns step. The print step stays at 1 ns or coarser.
+     - Not built yet: make bench on the extracted tile with the generated noise file.
+   * - DR3
+     - A noise source sized at 1.8 V puts about 0.4 V rms on a storage node at 0.5 V, so every bit becomes a coin toss, while a static noise_match case at full supply still passes.
+     - high
+     - Each source is a unit trnoise scaled by a table of noise density against V(VDD) and temperature, fitted from .noise at the metastable point. noise_match checks every source at static points inside the decision window.
+     - Not built yet: the noise bench, noise_match at every corner, and the study with noise scaled by 0.5 and 2.
+   * - DR4
+     - An NMOS read mux passes 0.06 mV of a 150 mV bitline split to the amplifier at ss, 1.4 V, 125 C, and a write leaves 0.6 V of residue on the data lines, so the bitline row would pass with a dead cell.
+     - high
+     - Reads go through PMOS pass gates (NMOS kept for write), the data lines are precharged and equalised with PRE_N, and the offset bench runs at the common mode that the tile delivers.
+     - Not built yet: the bitline bench with its WLE-low control under 5 mV, and the pattern bench.
+   * - DR5
+     - Lowering SAE resets the amplifier and no output latch holds DOUT, so a controller sampling after SAE reads the reset level for every word.
+     - medium
+     - A set-reset latch per output, updated only while SAE is high. powerup_read gets two samples.
+     - Not built yet: the powerup and pattern benches, which sample DOUT just before the next SAE rises.
+   * - DR6
+     - With a true mean FHD of 8 %, the chance that one of 80 noisy runs exceeds the 12 % limit is 68 %, so fhd_enrollment fails at random.
+     - high
+     - The design target is a mean FHD of 6 % at the worst point, which keeps a false failure below 2 % per landing. The cross-coupled pair is sized for mismatch against noise.
+     - Not built yet: make mc with 200 dies and five ramps each at the four points.
+   * - DR7
+     - Widening one pull-up by 2x leaves the fraction of ones at 51 to 54 %, inside the band, because the wider device couples its node to the rising supply.
+     - medium
+     - The fault's factor is chosen from a sweep on the extracted tile, at least 5 points out of band. The Q and QB capacitance balance of the extracted cell is reported beside the fraction of ones.
+     - Not built yet: the sweep of 1.25x to 3x in runs/, and the capacitance report of issue 6.
+   * - DR8
+     - Reading Vth after the ramp gives the two pull-ups of a latched, mismatch-free cell 54 mV apart from bias alone, so the model leans towards the opposite of the simulated state.
+     - medium
+     - Vth and beta are read at one state-independent bias, with every storage node forced to the same voltage after a reset that keeps mismatch.
+     - Not built yet: the model's unit cases for equal reads and for a known threshold shift.
+   * - DR9
+     - The budget table adds to 136 core-minutes against 90 after slack, the fault re-runs alone to 29 against 20, and eight two-tile runs at once exceed 24 GB.
+     - high
+     - The budget is re-derived from make bench on the extracted tile, every fault re-run included, with 25 % slack, and memory per run is measured. Our decks load the kit with the include list that signoff writes (tools/kit_header.tcl).
+     - Not built yet: runs/bench.csv and the CI job timed end to end.
+   * - DR10
+     - Tap reach does not cross a well, so a well strip of 16 cells and two dummies is tapped only at its ends, and a P+ ring puts no N+ tap in any n-well (nwell.4, LU.3).
+     - medium
+     - The tap ring has an N+ tap in an n-well extension wherever an n-well strip meets it, joined to VDD by a metal 1 bus outside the ring. In our cell the strips run along the rows with a pitch p of 2.58 um, so 9p + g is about 23.8 um and the 16x16 array needs strap columns. The tap-ring fault is aimed at the DRC of bitcell_probe.
+     - Magic full rules and KLayout DRC of bitcell_probe in signoff run, and the tap_ring_removed fault, which must fail that DRC. Not built yet: the tiler with its strap columns and its test at pitches either side of (15 - g)/9.

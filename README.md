@@ -1,0 +1,46 @@
+# BENSUP
+
+BENSUP is a 16x16 SRAM start-up tile on SKY130 for a microcontroller that derives a device key from the 256 power-up values of its cells. The tile holds the bitcell array in a tap ring, bitline precharge, wordline drivers, a 4:1 column mux, four latch-type sense amplifiers with output latches and four write drivers. Every device is a sky130_fd_pr nfet_01v8 or pfet_01v8 under the ordinary logic rules, and every layout is drawn by our own Magic Tcl generators.
+
+The controller reads each of the 64 four-bit words once after every supply ramp. All control inputs are inactive at 0 V, so the cells power up isolated from the bitlines and settle to the value that their own mismatch prefers.
+
+## Status
+
+Built so far:
+
+| part | view | signed off |
+| --- | --- | --- |
+| cross_coupled_pair | schematic, Magic Tcl generator | inside bitcell_probe |
+| bitcell | mirrored 6T, schematic, Magic Tcl generator | inside bitcell_probe |
+| tap_ring | P+ ring with N+ taps where each n-well strip meets it, Magic Tcl generator | inside bitcell_probe |
+| bitcell_probe | 3x3 bitcells in their tap ring, centre cell's Q and QB as ports | drc, lvs, pex |
+
+Everything not built or not met yet is a row of `signoff/pending`, which CI prints at the end of every run.
+
+## Set-up
+
+The tools are Magic, Netgen, KLayout, ngspice and the sky130A kit under `$PDK_ROOT`, plus the sign-off command `signoff`, which this project needs and does not provide. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| command | does |
+| --- | --- |
+| `make signoff` | the main job: builds every layout from its generator into `build/`, then runs `signoff run signoff/bensup.toml` |
+| `make test` | the tests: the generator and tool tests, then `make signoff` |
+
+`.ci/run` checks that the tools are present, runs `make test` with an empty HOME and prints `signoff/pending`.
+
+## Layout
+
+| folder | contents |
+| --- | --- |
+| cells/ | SPICE schematics, written by hand |
+| layout/ | Magic Tcl generators, one file per cell, shared rules and helpers in `common.tcl`, `build.tcl` run by `make` |
+| tools/ | helpers: `kit_header.tcl` writes the kit's model include list for our own decks |
+| benches/ | ngspice decks; `benches/study/` holds decks of studies outside sign-off |
+| signoff/ | `bensup.toml`, the locked `bensup.limits.toml`, `pending` |
+| tests/ | generator and tool tests, `faults/` (deliberate test bugs applied as patches), `cases/`, `fixtures/` |
+| doc/ | design review table, datasheet and studies |
+| runs/ | short reports of named runs |
+
+The locked specification is copied in with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes.
+
+Our own decks load the kit with the include list that `tools/kit_header.tcl` writes, and a `.spiceinit` with `set ngbehavior=hsa` and `set ng_nomodcheck`, because a `.lib` statement costs 3 to 4 s a run.
