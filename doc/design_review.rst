@@ -49,7 +49,7 @@ Findings of the first review
      - Widening one pull-up by 2x leaves the fraction of ones at 51 to 54 %, inside the band, because the wider device couples its node to the rising supply.
      - medium
      - The fault's factor is chosen from a sweep on the extracted tile, at least 5 points out of band. The Q and QB capacitance balance of the extracted cell is reported beside the fraction of ones.
-     - Not built yet: the sweep of 1.25x to 3x in runs/, and the capacitance report of issue 6.
+     - Not built yet: the sweep of 1.25x to 3x on the extracted tile, and the report of extracted Q and QB capacitance.
    * - DR8
      - Reading Vth after the ramp gives the two pull-ups of a latched, mismatch-free cell 54 mV apart from bias alone, so the model leans towards the opposite of the simulated state.
      - medium
@@ -59,9 +59,44 @@ Findings of the first review
      - The budget table adds to 136 core-minutes against 90 after slack, the fault re-runs alone to 29 against 20, and eight two-tile runs at once exceed 24 GB.
      - high
      - The budget is re-derived from make bench on the extracted tile, every fault re-run included, with 25 % slack, and memory per run is measured. Our decks load the kit with the include list that signoff writes (tools/kit_header.tcl).
-     - Not built yet: runs/bench.csv and the CI job timed end to end.
+     - Not built yet: the make bench table and the CI job timed end to end. The two-ramp timing of 256 schematic cells is a first figure (see the second review, case 4).
    * - DR10
      - Tap reach does not cross a well, so a well strip of 16 cells and two dummies is tapped only at its ends, and a P+ ring puts no N+ tap in any n-well (nwell.4, LU.3).
      - medium
      - The tap ring has an N+ tap in an n-well extension wherever an n-well strip meets it, joined to VDD by a metal 1 bus outside the ring. In our cell the strips run along the rows with a pitch p of 2.58 um, so 9p + g is about 23.8 um and the 16x16 array needs strap columns. The tap-ring fault is aimed at the DRC of bitcell_probe.
      - Magic full rules and KLayout DRC of bitcell_probe in signoff run, and the tap_ring_removed fault, which must fail that DRC. Not built yet: the tiler with its strap columns and its test at pitches either side of (15 - g)/9.
+
+Cases of the second review
+--------------------------
+
+A second review read the plan and the specification and raised four cases without simulating them. We ran the shortest simulation for each, on schematic bitcells at tt with mismatch, or on the extracted bitcell_probe. All four held for the plan. None can be fixed in the parts built so far, so each stands on the pending list with its figure and the rule for the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Production test writes a pattern, VDD is held at 0 V for 1 ms at -40 C, and the next ramp brings back the written value in every cell whose natural value differs. The low node is pushed about 0.15 V below ground by the falling supply and recovers over tens of milliseconds when cold, so the pair keeps at least 41 mV of differential for 10 ms. Only 1 s at 0 V clears it at -40 C, 1 ms at 27 C and 10 us at 125 C. A residual supply of 50 mV already moves the restart up to 6 % away from the natural pattern.
+     - high
+     - The datasheet must give a minimum off time by temperature with VDD actively held near 0 V. A bench that writes the complement of the start-up pattern, powers down for that time at -40 C and holds FHD to 12 % is to be added with the start-up benches. Slow corners and 256-cell tails were not run and will need margin.
+     - Remanence study in runs/ (remanence study deck in benches/study). Not built yet: the datasheet limit and the tile bench.
+   * - 2
+     - Enrolled at 27 C with a 1 us ramp, a die restarted at 125 C with a 100 us ramp differs in 21.9 % of its bits before any device noise (29.3 % for the cell without diffusion geometry), and 10 us gives 18.8 %. At -40 C and 27 C no ramp from 100 ns to 100 us exceeds 6.2 %.
+     - high
+     - No fix yet. A ramp limit near 1 us is not usable on a microcontroller supply, so the likely fix is a circuit that gives the array its own fast ramp after the supply is up, which changes the architecture and needs its own review. Until then the datasheet must state the ramp range that the rows were judged at.
+     - Ramp-time study in runs/ (ramp-time study deck in benches/study). Not built yet: the ramp rows at both ends of a permitted range.
+   * - 3
+     - Before the ramp each storage node holds thermal noise of sqrt(kT/C), 1.38 mV rms differential at -40 C for the extracted node of 2.74 fF. The node time constant at -40 C is 52 ms at VDD = 0 and 11 us at 0.8 V, so this charge is still there when the cell decides, and a trnoise source that starts at zero cannot build it in time. At 125 C the node forgets it within about 150 ns.
+     - medium
+     - The start-up benches give each storage node an independent initial voltage of sigma sqrt(kT/C), from the extracted capacitance and the run's temperature, before every ramp, enrollment included. They also run with gmin of at most 1e-15 S, because the default 1e-12 S exceeds the cold leakage, and with steps of about 1 ns in the decision window, because coarser steps hold a cell on its metastable point.
+     - Initial kT/C study in runs/. Not built yet: the start-up benches and a check of the differential rms at 0.3 V.
+   * - 4
+     - The budget table adds to 136 core-minutes against 120 available in 60 minutes on two cores and 90 after slack, and the run plan is only settled after the tile is laid out. One two-ramp run of 256 schematic cells without noise or parasitics already takes about 47 s at 1 ns steps and 1.24 GB, against 30 s planned per extracted run.
+     - high
+     - The extracted 16x16 array ramp is to be timed as soon as the tiler builds it, and a run plan within 90 core-minutes that keeps every locked row and sample is to be fixed before the periphery is laid out.
+     - Two-ramp timing of 256 schematic cells in runs/. Not built yet: the extracted array timing and the run plan.

@@ -34,7 +34,7 @@ proc tap_ring_cuts {layer horizontal from to across pitch margin} {
 }
 
 # One straight piece of tap: diffusion, contacts, local interconnect and metal 1
-# (and metal 2 on the substrate pieces). Coordinates in internal units.
+# (and vias up to the metal 2 ring on substrate pieces). Internal units.
 proc tap_ring_piece {kind horizontal from to across_1 across_2 params {trim_from 1} {trim_to 1}} {
     if {$to <= $from} {
         return
