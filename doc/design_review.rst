@@ -96,7 +96,7 @@ A second review read the plan and the specification and raised four cases withou
      - The start-up benches give each storage node an independent initial voltage of sigma sqrt(kT/C), from the extracted capacitance and the run's temperature, before every ramp, enrollment included. They also run with gmin of at most 1e-15 S, because the default 1e-12 S exceeds the cold leakage, and with steps of about 1 ns in the decision window, because coarser steps hold a cell on its metastable point.
      - Initial kT/C study in runs/. Not built yet: the start-up benches and a check of the differential rms at 0.3 V.
    * - 4
-     - The budget table adds to 136 core-minutes against 120 available in 60 minutes on two cores and 90 after slack, and the run plan is only settled after the tile is laid out. One two-ramp run of 256 schematic cells without noise or parasitics already takes about 47 s at 1 ns steps and 1.24 GB, against 30 s planned per extracted run.
+     - The budget table adds to 136 core-minutes against 120 available in 60 minutes on two cores and 90 after slack, and the run plan is only settled after the tile is laid out. One two-ramp run of 256 schematic cells without noise or parasitics already takes 47 to 57 s at 1 ns steps and 1.24 GB, against 30 s planned per extracted run.
      - high
      - The extracted 16x16 array ramp is to be timed as soon as the tiler builds it, and a run plan within 90 core-minutes that keeps every locked row and sample is to be fixed before the periphery is laid out.
      - Two-ramp timing of 256 schematic cells in runs/. Not built yet: the extracted array timing and the run plan.

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Types out a deck of 256 schematic bitcells with mismatch, runs two supply
-# ramps in one ngspice run and reports the wall time of each step.
+# ramps in one ngspice run through run_study.sh and reports the wall time of
+# each step.
 #
 #   tclsh benches/study/schematic_ramp_timing.tcl RUN_FOLDER [PRINT_STEP]
 
@@ -13,11 +14,6 @@ set folder [file normalize [lindex $argv 0]]
 set step [expr {[llength $argv] == 2 ? [lindex $argv 1] : "10n"}]
 file mkdir $folder
 
-exec tclsh [file join $root tools kit_header.tcl] tt_mm > [file join $folder header.spice]
-set init [open [file join $folder .spiceinit] w]
-puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $init
-
 proc write_deck {path body} {
     set handle [open $path w]
     puts $handle $body
@@ -29,7 +25,7 @@ for {set i 0} {$i < 256} {incr i} {
     append cells "X$i bl bl wl q$i qb$i vdd 0 bitcell\n"
 }
 set common "256 schematic bitcells, two ramps
-.include header.spice
+.include study_tt_mm.spice
 .include [file join $root cells bitcell.spice]
 .option seed=7
 .temp 27
@@ -53,11 +49,10 @@ run
 .endc
 .end"
 
-set ::env(OMP_NUM_THREADS) 1
-cd $folder
 foreach deck {load ramps} {
     set start [clock milliseconds]
-    if {[catch {exec ngspice -b $deck.sp > $deck.log 2>@1} message]} {
+    set command [list sh [file join $root benches study run_study.sh] [file join $folder $deck.sp]]
+    if {[catch {exec {*}$command > [file join $folder $deck.log] 2>@1} message]} {
         puts stderr "schematic_ramp_timing: ngspice failed on $deck.sp: $message"
         exit 1
     }
