@@ -1,13 +1,14 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
+PYTEST = $(PYTHON) -m pytest -q -p no:cacheprovider
 export OMP_NUM_THREADS = 1
 
 LAYOUT_SOURCES = $(wildcard layout/*.tcl)
 CELLS = bitcell_probe
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts signoff test unit clean
+.PHONY: all layouts signoff test unit model-params sensitivity clean
 
 all: layouts
 
@@ -26,6 +27,16 @@ unit:
 	@grep "^test_generators:" build/test_generators.log
 	tclsh tests/test_kit_header.tcl > build/test_kit_header.log 2>&1 || (cat build/test_kit_header.log; exit 1)
 	@grep "^test_kit_header:" build/test_kit_header.log
+	$(PYTEST) tests/model
+
+# The device table is generated; a failed fit leaves the committed one alone.
+model-params:
+	@mkdir -p build
+	$(PYTHON) model/device_table.py > build/device_params.csv
+	mv build/device_params.csv model/device_params.csv
+
+sensitivity:
+	$(PYTHON) model/sensitivity.py
 
 test: all unit signoff
 

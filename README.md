@@ -14,19 +14,22 @@ Built so far:
 | bitcell | mirrored 6T, schematic, Magic Tcl generator | inside bitcell_probe |
 | tap_ring | P+ ring with N+ taps where each n-well strip meets it, Magic Tcl generator | inside bitcell_probe |
 | bitcell_probe | 3x3 bitcells in their tap ring, centre cell's Q and QB as ports | drc, lvs, pex |
+| PUF static noise margin model | `model/psnm.py` with its device table fitted at tt, ss and ff | not a signoff item, checked by its own tests |
 
 Everything not built or not met yet is a row of `signoff/pending`, which CI prints at the end of every run.
 
 ## Set-up
 
-The tools are Magic, Netgen, KLayout, ngspice and the sky130A kit under `$PDK_ROOT`, plus the sign-off command `signoff`, which this project needs and does not provide. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The tools are Magic, Netgen, KLayout, ngspice, Python 3 and the sky130A kit under `$PDK_ROOT`, plus the sign-off command `signoff`, which this project needs and does not provide. The model and its tests use numpy, scipy and pytest at the versions in `requirements.txt`, which `.ci/run` installs from PyPI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | command | does |
 | --- | --- |
 | `make signoff` | the main job: builds every layout from its generator into `build/`, then runs `signoff run signoff/bensup.toml` |
-| `make test` | the tests: the generator and tool tests, then `make signoff` |
+| `make test` | the tests: the generator, tool and model tests, then `make signoff` |
+| `make model-params` | refits the model's device table `model/device_params.csv` from ngspice sweeps |
+| `make sensitivity` | the model's sensitivity study, written to `runs/sensitivity.csv` and `runs/critical_points.csv` |
 
-`.ci/run` checks that the tools are present, runs `make test` with an empty HOME and prints `signoff/pending`.
+`.ci/run` checks that the tools are present, installs the Python packages, runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## Layout
 
@@ -35,10 +38,11 @@ The tools are Magic, Netgen, KLayout, ngspice and the sky130A kit under `$PDK_RO
 | cells/ | SPICE schematics, written by hand |
 | layout/ | Magic Tcl generators, one file per cell, shared rules and helpers in `common.tcl`, `build.tcl` run by `make` |
 | tools/ | helpers: `kit_header.tcl` writes the kit's model include list for our own decks |
+| model/ | the PUF static noise margin model, its ngspice decks, the fit and the generated device table |
 | benches/ | ngspice decks; `benches/study/` holds decks of studies outside sign-off |
 | signoff/ | `bensup.toml`, the locked `bensup.limits.toml`, `pending` |
-| tests/ | generator and tool tests, `faults/` (deliberate test bugs applied as patches), `cases/`, `fixtures/` |
-| doc/ | design review table, datasheet and studies |
+| tests/ | generator and tool tests, `model/` (pytest), `faults/` (deliberate test bugs applied as patches), `cases/`, `fixtures/` |
+| doc/ | design review table, the model's notes, datasheet and studies |
 | runs/ | short reports of named runs |
 
 The locked specification is copied in with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes.
