@@ -83,12 +83,12 @@ A second review read the plan and the specification and raised four cases withou
    * - 1
      - Production test writes a pattern, VDD is held at 0 V for 1 ms at -40 C, and the next ramp brings back the written value in every cell whose natural value differs. The low node is pushed about 0.15 V below ground by the falling supply and recovers over tens of milliseconds when cold, so the pair keeps at least 41 mV of differential for 10 ms. Only 1 s at 0 V clears it at -40 C, 1 ms at 27 C and 10 us at 125 C. A residual supply of 50 mV already moves the restart up to 6 % away from the natural pattern.
      - high
-     - The datasheet must give a minimum off time by temperature with VDD actively held near 0 V. A bench that writes the complement of the start-up pattern, powers down for that time at -40 C and holds FHD to 12 % is to be added with the start-up benches. Slow corners and 256-cell tails were not run and will need margin.
+     - The plan was changed so that PWR_EN low clears every cell through its access devices, with the wordlines high and the bitlines and VDDA clamped to VSS, so no off time or residual supply has to be specified. The clear bench writes the complement of the start-up pattern, lowers PWR_EN for t_off at -40 C and holds FHD to 12 %.
      - Remanence study in runs/ (remanence study deck in benches/study). Not built yet: the datasheet limit and the tile bench.
    * - 2
      - Enrolled at 27 C with a 1 us ramp, a die restarted at 125 C with a 100 us ramp differs in 21.9 % of its bits before any device noise (29.3 % for the cell without diffusion geometry), and 10 us gives 18.8 %. At -40 C and 27 C no ramp from 100 ns to 100 us exceeds 6.2 %.
      - high
-     - No fix yet. A ramp limit near 1 us is not usable on a microcontroller supply, so the likely fix is a circuit that gives the array its own fast ramp after the supply is up, which changes the architecture and needs its own review. Until then the datasheet must state the ramp range that the rows were judged at.
+     - A ramp limit near 1 us is not usable on a microcontroller supply, so the plan was changed: the array gets its own supply switch and ramp, driven by PWR_EN. The change was reviewed (DR11 to DR17 below).
      - Ramp-time study in runs/ (ramp-time study deck in benches/study). Not built yet: the ramp rows at both ends of a permitted range.
    * - 3
      - Before the ramp each storage node holds thermal noise of sqrt(kT/C), 1.38 mV rms differential at -40 C for the extracted node of 2.74 fF. The node time constant at -40 C is 52 ms at VDD = 0 and 11 us at 0.8 V, so this charge is still there when the cell decides, and a trnoise source that starts at zero cannot build it in time. At 125 C the node forgets it within about 150 ns.
@@ -100,3 +100,53 @@ A second review read the plan and the specification and raised four cases withou
      - high
      - The extracted 16x16 array ramp is to be timed as soon as the tiler builds it, and a run plan within 90 core-minutes that keeps every locked row and sample is to be fixed before the periphery is laid out.
      - Two-ramp timing of 256 schematic cells in runs/. Not built yet: the extracted array timing and the run plan.
+
+Review of the array power-up change
+-----------------------------------
+
+The plan gave the array its own supply switch, clamp and clear after cases 1 and 2. A reviewer who had no part in the change read it against the statement of work and simulated a scratch prototype of the switch on 64 schematic cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR11
+     - PRE_N is low in the reset state, so the data lines sit at VDD, and ADDR[1:0] alone selects a column. With the header off and the clamp released, the data-line precharge, the read pass gate and the bitline precharge run backwards charged VDDA to 0.9 V in 1.5 to 26 ns. While PWR_EN was low, VDD drew 0.18 to 0.88 mA through the bitline clamps.
+     - high
+     - The read pass gates conduct only while PRE_N and PWR_EN are both high, the write pass gates only while WE and PWR_EN are both high.
+     - Not built yet: the supply bench from the full reset state with ADDR at 0 and at 3, printing t_ramp and the VDD current while PWR_EN is low.
+   * - DR12
+     - A cell with a 1 mV offset decides at 0.45 to 0.58 V of VDDA at 125 C with a 1 us ramp, but at 1.46 to 1.51 V within 2 to 3 ns at ss, -40 C, 1.62 V with a 100 ns ramp. At ff, -40 C, 1.98 V with a 100 ns ramp it resolves the wrong way at steps of 0.25 ns and 1 ns.
+     - high
+     - A window bench on bitcell_probe measures the decision window at each corner and temperature and at both ends of the ramp range. The noise step, breakpoints, noise table and static noise points follow it up to 1.5 V, and the step ladder goes down to 0.05 ns at the fastest cold ramp. The header reaches full strength only above the window.
+     - Not built yet: the window bench and the convergence run at ff, -40 C.
+   * - DR13
+     - An initial kT/C voltage set with .ic decays to 43 nV within 100 ps while the wordline is high, so a bench that uses .ic runs without it.
+     - high
+     - After the wordlines fall and before VDDA leaves 0 V, each storage node gets a current pulse of charge C v, with v drawn afresh for each power-up and C from the extracted netlist. The pulses are written with the noise subcircuit file.
+     - Not built yet: the bitcell_probe bench that finds an injected 3 mV within 5 % at VDDA = 0.1 V, and FHD at -40 C with the injection on and off.
+   * - DR14
+     - The budget adds up to 209 core-minutes, or 105 minutes on two cores. Start-up runs take 133 of them and would need about 22 s a run against a measured 39 to 57 s.
+     - high
+     - The dies bench powers each tile up once, the clear bench reuses its own enrollment, and the start-up rows go on only after make bench has priced the whole run. The limit that must hold is 60 minutes on the machine that runs CI. No locked row or sample is cut.
+     - Not built yet: runs/bench.csv and the CI job timed end to end with its core count.
+   * - DR15
+     - Wordlines and clamps released on one PWR_EN edge kicked VDDA, the bitlines and the storage nodes to about -0.4 V. With the release ordered, the start of the header gate drive still pulled VDDA to -0.44 V at tt, 27 C and -0.58 V at ss, -40 C, and power-down drove the gate to -0.79 V with the clamp on.
+     - high
+     - The tile orders release and power-down, and the gate drive must not pull VDDA below VSS. No node of the array may fall below -0.1 V during a power-up, and VDDA must rise monotonically.
+     - Not built yet: the supply bench with the most negative VDDA, bitline and storage-node voltage, monotonicity and the peak VDD current at power-down at every corner.
+   * - DR16
+     - With PWR_EN low and VDD ramped over 1 ms at ff, 125 C, VDDA reached 68.7 mV while VDD was 0.14 V and the clamp driver had no supply.
+     - medium
+     - The own row array_off judges the state at the end of the VDD ramp: VDDA, every bitline and every storage node within 1 mV of VSS at -40 C and 125 C. The largest VDDA during the ramp is printed beside it.
+     - Not built yet: the supply bench with its 1 ms VDD ramp.
+   * - DR17
+     - In the ordered prototype the enrollment of 64 cells changed by 5 to 9 bits between steps of 1, 0.2 and 0.1 ns, restarts at -40 C differed by 11 to 22 % without noise, and ss, -40 C, 1.62 V stopped with "timestep too small".
+     - high
+     - An array ramp study on the extracted 16x16 core sweeps linear VDDA ramps from 200 ns to 5 us at the four supply and temperature points, counts the marginal cells apart from the FHD, and sets the window of t_ramp and the step settings. The switch is sized to stay in that window.
+     - Not built yet: the ramp study report in runs/ and the supply bench row array_ramp.
