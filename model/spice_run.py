@@ -116,11 +116,7 @@ def read_table(path, columns):
     return data[:, 1::2], data[:, 0]
 
 
-def ngspice(process, temp, vdd, variant, deck, keep=None):
-    """Runs one of the model's decks in a fresh folder and returns its log and
-    folder. The folder is removed after reading unless keep names one."""
-    work = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="bensup_model_"))
-    work.mkdir(parents=True, exist_ok=True)
+def _ngspice_in(work, process, temp, vdd, variant, deck):
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (work / "kit.spice").write_text(kit_header(process))
     (work / "corner.spice").write_text(
@@ -142,6 +138,21 @@ def ngspice(process, temp, vdd, variant, deck, keep=None):
     for line in log.splitlines():
         if re.search(r"\berror\b", line, re.I):
             raise SpiceError(f"ngspice reported: {line.strip()}")
+    return log
+
+
+def ngspice(process, temp, vdd, variant, deck, keep=None):
+    """Runs one of the model's decks in a fresh folder and returns its log and
+    folder. The caller removes the folder unless keep names one, and a failed
+    run removes it here."""
+    work = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="bensup_model_"))
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        log = _ngspice_in(work, process, temp, vdd, variant, deck)
+    except Exception:
+        if not keep:
+            shutil.rmtree(work, ignore_errors=True)
+        raise
     return log, work
 
 
