@@ -7,16 +7,16 @@ ONSET_DRAIN_V = 0.1       # drain voltage of the constant-current threshold
 ONSET_CURRENT_A = 1e-7    # per square, constant-current threshold
 FIT_OVERDRIVE_V = 0.1     # fit only above the onset by this much
 # Gate drive up to 0.65 VDD holds both devices' biases at the four critical
-# points (the pull-up reaches 0.61 VDD at point A). Above it the square law
-# misses velocity saturation: a fit up to VDD put V_IH 33 mV below ngspice.
+# points (the pull-up reaches 0.62 VDD at point A). Above it the square law
+# misses velocity saturation: a fit up to VDD put V_IH 31 mV below ngspice.
 FIT_TOP = 0.65
 
 
 def square_law(params, vgs, vds):
     """SPICE level 1. Lambda multiplies both regions, so the current is continuous
     and the fit has no false minima. The equations of Section III keep it on the
-    saturated device only, which drops 2 to 3 % of the linear device's current
-    at the critical points."""
+    saturated device only, which drops 1 % (point A) to 4 % (point C) of the
+    linear device's current at tt."""
     beta, vth, lam = params
     over = np.maximum(vgs - vth, 0.0)
     linear = beta * (2 * over * vds - vds * vds)

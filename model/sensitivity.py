@@ -5,13 +5,11 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
-
 import device_table
 from fit import fit_device
-from psnm import Inverter, ModelError, point_a, point_c, psnm, vth_window
+from psnm import Inverter, ModelError, psnm, vth_window
 from spice_run import PULL_DOWN, PULL_UP, Variant, mismatch_sigma, run
-from transfer import critical_points, simulated_psnm
+from transfer import point_differences, simulated_psnm
 
 OUTPUT = Path(__file__).resolve().parent.parent / "runs" / "sensitivity.csv"
 POINTS_OUTPUT = OUTPUT.with_name("critical_points.csv")
@@ -123,11 +121,9 @@ def corner_points(point, inverter):
     """Critical points of inverter 1 from the model and from its ngspice transfer curve."""
     process, temp, vdd = point
     result = run(process, temp, vdd)
-    low, high = critical_points(result.vin, result.transfer["inverter1"])
-    a, c = point_a(inverter, vdd), point_c(inverter, vdd)
+    points = point_differences(inverter, vdd, result.vin, result.transfer["inverter1"])
     rows = []
-    for name, modelled, simulated in (("V_IL", a.vin, low.vin), ("V_OH", a.vout, low.vout),
-                                      ("V_IH", c.vin, high.vin), ("V_OL", c.vout, high.vout)):
+    for name, (modelled, simulated) in points.items():
         rows.append([process, f"{temp:g}", f"{vdd:g}", name, f"{modelled:.4f}", f"{simulated:.4f}",
                      f"{1000 * (modelled - simulated):+.1f}"])
     return rows

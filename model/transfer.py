@@ -1,6 +1,6 @@
 import numpy as np
 
-from psnm import ModelError, Point, judge, margins
+from psnm import ModelError, Point, judge, margins, point_a, point_c
 
 
 def critical_points(vin, vout):
@@ -41,3 +41,12 @@ def simulated_psnm(vin, inverter1, inverter2):
     a2, c2 = critical_points(vin, inverter2)
     nm, nm_prime = margins(a1, c1, a2, c2)
     return judge(nm, nm_prime, {"A": a1, "C": c1, "D": a2, "B": c2})
+
+
+def point_differences(inverter, vdd, vin, vout):
+    """The model's critical points of one inverter beside the slope -1 points of
+    its simulated transfer curve, as {name: (model, simulated)}."""
+    low, high = critical_points(vin, vout)
+    a, c = point_a(inverter, vdd), point_c(inverter, vdd)
+    return {"V_IL": (a.vin, low.vin), "V_OH": (a.vout, low.vout),
+            "V_IH": (c.vin, high.vin), "V_OL": (c.vout, high.vout)}

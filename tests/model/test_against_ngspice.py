@@ -6,7 +6,7 @@ import device_table
 import psnm
 from psnm import Device, Inverter
 from spice_run import Variant, mismatch_sigma, run, startup
-from transfer import critical_points, simulated_psnm
+from transfer import critical_points, point_differences, simulated_psnm
 
 CORNERS = [("tt", 27.0, 1.8), ("ss", 125.0, 1.62), ("ff", -40.0, 1.98)]
 INPUT_TOLERANCE = 0.025   # V, on V_IL and V_IH
@@ -25,9 +25,9 @@ def simulated():
 
 
 def deviations(inverter, vdd, simulated_curve):
-    low, high = critical_points(simulated_curve.vin, simulated_curve.transfer["inverter1"])
-    a, c = psnm.point_a(inverter, vdd), psnm.point_c(inverter, vdd)
-    return (a.vin - low.vin, a.vout - low.vout, c.vin - high.vin, c.vout - high.vout)
+    points = point_differences(inverter, vdd, simulated_curve.vin,
+                               simulated_curve.transfer["inverter1"])
+    return tuple(points[name][0] - points[name][1] for name in ("V_IL", "V_OH", "V_IH", "V_OL"))
 
 
 def agrees(errors):

@@ -1,4 +1,5 @@
 import os
+import re
 
 import numpy as np
 import pytest
@@ -90,3 +91,26 @@ def test_cell_that_does_not_latch_fails(monkeypatch):
                         lambda *args: ("q_final = 0.9\nqb_final = 0.9\n", spice_run.Path("/nonexistent")))
     with pytest.raises(SpiceError, match="did not latch"):
         spice_run.startup("tt", 27, 1.8)
+
+
+def drawn_sizes(text, device):
+    sizes = set()
+    for line in text.splitlines():
+        if re.search(rf"\b{device}\b", line) and not line.startswith("*"):
+            width = re.search(r"\bW=([0-9.]+)", line)
+            length = re.search(r"\bL=([0-9.]+)", line)
+            if width and length:
+                sizes.add((float(width.group(1)), float(length.group(1))))
+    return sizes
+
+
+def test_model_sizes_follow_the_drawn_pair():
+    pair = (spice_run.ROOT / "cells" / "cross_coupled_pair.spice").read_text()
+    pull_down = (spice_run.PULL_DOWN["w"], spice_run.PULL_DOWN["l"])
+    pull_up = (spice_run.PULL_UP["w"], spice_run.PULL_UP["l"])
+    assert drawn_sizes(pair, "sky130_fd_pr__nfet_01v8") == {pull_down}
+    assert drawn_sizes(pair, "sky130_fd_pr__pfet_01v8") == {pull_up}
+    for deck in (spice_run.DECK, spice_run.STARTUP_DECK):
+        text = deck.read_text()
+        assert drawn_sizes(text, "sky130_fd_pr__nfet_01v8") <= {pull_down}
+        assert drawn_sizes(text, "sky130_fd_pr__pfet_01v8") <= {pull_up}
