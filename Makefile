@@ -27,7 +27,9 @@ unit:
 	@grep "^test_generators:" build/test_generators.log
 	tclsh tests/test_kit_header.tcl > build/test_kit_header.log 2>&1 || (cat build/test_kit_header.log; exit 1)
 	@grep "^test_kit_header:" build/test_kit_header.log
-	$(PYTEST) tests/model
+	tclsh tests/test_geometry.tcl > build/test_geometry.log 2>&1 || (cat build/test_geometry.log; exit 1)
+	@grep "^test_geometry:" build/test_geometry.log
+	$(PYTEST) tests/model tests/benches
 
 # The device table is generated; a failed fit leaves the committed one alone.
 model-params:

@@ -19,7 +19,7 @@ Findings of the first review
      - With the pull-downs shrunk to the access width (cell ratio 1), read SNM at ss, 1.4 V is still about 171 mV mean minus 3 sigma at 125 C against the 40 mV floor, so the pull-down fault passes read_snm.
      - high
      - The cell is not weakened and no bar is invented. The fault patch is built as planned. If the extracted run confirms that read_snm still holds, the fault stays pending as a listed miss with its figure, and the datasheet states that the floor does not guard the cell ratio on SKY130.
-     - Not built yet: the snm bench and the pull-down fault patch.
+     - The snm bench on the extracted bitcell_probe and the pulldown_shrunk fault (read SNM run in runs/). With the fault, read_snm is 203 mV at 125 C and 209 mV at -40 C mean minus 3 sigma, so the fault is not caught and stays pending with these figures.
    * - DR2
      - trnoise sized at 1.8 V needs a 30 to 60 ps step, which makes one start-up ramp of the tile take about 1,000 s.
      - high

@@ -14,6 +14,8 @@ Built so far:
 | bitcell | mirrored 6T, schematic, Magic Tcl generator | inside bitcell_probe |
 | tap_ring | P+ ring with N+ taps where each n-well strip meets it, Magic Tcl generator | inside bitcell_probe |
 | bitcell_probe | 3x3 bitcells in their tap ring, centre cell's Q and QB as ports | drc, lvs, pex |
+| snm bench | read butterfly of two extracted bitcell_probe copies, largest square by `benches/snm_square.py` | read_snm met: 258 mV mean minus 3 sigma at ss, 1.4 V, -40 C (at least 40 mV) |
+| geometry bench | bitcell pitch read from the probe's GDS in Magic | bitcell_area printed, 7.80 um2 against the 6 um2 stretch |
 | PUF static noise margin model | `model/psnm.py` with its device table fitted at tt, ss and ff | not a signoff item, checked by its own tests |
 
 Everything not built or not met yet is a row of `signoff/pending`, which CI prints at the end of every run.
@@ -25,7 +27,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 and the sky130A kit unde
 | command | does |
 | --- | --- |
 | `make signoff` | the main job: builds every layout from its generator into `build/`, then runs `signoff run signoff/bensup.toml` |
-| `make test` | the tests: the generator, tool and model tests, then `make signoff` |
+| `make test` | the tests: the generator, tool, geometry bench, model and square finder tests, then `make signoff` |
 | `make model-params` | refits the model's device table `model/device_params.csv` from ngspice sweeps |
 | `make sensitivity` | the model's sensitivity study, written to `runs/sensitivity.csv` and `runs/critical_points.csv` |
 
@@ -39,9 +41,9 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 and the sky130A kit unde
 | layout/ | Magic Tcl generators, one file per cell, shared rules and helpers in `common.tcl`, `build.tcl` run by `make` |
 | tools/ | helpers: `kit_header.tcl` writes the kit's model include list for our own decks |
 | model/ | the PUF static noise margin model, its ngspice decks, the fit and the generated device table |
-| benches/ | ngspice decks; `benches/study/` holds decks of studies outside sign-off |
+| benches/ | ngspice decks and their post scripts, the geometry bench (Magic Tcl); `benches/study/` holds decks of studies outside sign-off |
 | signoff/ | `bensup.toml`, the locked `bensup.limits.toml`, `pending` |
-| tests/ | generator and tool tests, `model/` (pytest), `faults/` (deliberate test bugs applied as patches), `cases/`, `fixtures/` |
+| tests/ | generator, tool and geometry bench tests, `model/` and `benches/` (pytest), `faults/` (deliberate test bugs applied as patches), `cases/`, `fixtures/` |
 | doc/ | design review table, the model's notes, datasheet and studies |
 | runs/ | short reports of named runs |
 
