@@ -122,7 +122,7 @@ def brute_force_eyes(sweep, qb_a, q_b, grid=201, edge_points=9, candidates=10):
 
     sides = []
     axis = np.linspace(0.0, vdd, grid)
-    p, q = np.meshgrid(axis.ravel(), axis.ravel())
+    p, q = np.meshgrid(axis, axis)
     p, q = p.ravel(), q.ravel()
     for q_low in (True, False):
         side = _grow(p, q, f_a, f_b, q_low, vdd, edge_points)

@@ -66,22 +66,17 @@ def test_symmetric_lines_by_hand():
     assert q_high == pytest.approx(0.4, abs=1e-9)
 
 
-def test_unequal_eyes_smaller_first(tmp_path):
-    write(tmp_path / "butterfly.txt", SWEEP, falling(SWEEP, 0.45, 0.50), falling(SWEEP, 0.55, 0.60))
+# Swapping the curves mirrors the butterfly about x = y, so the eyes swap
+@pytest.mark.parametrize("first, second, q_low, q_high", [
+    ((0.45, 0.50), (0.55, 0.60), Q_LOW, Q_HIGH),
+    ((0.55, 0.60), (0.45, 0.50), Q_HIGH, Q_LOW),
+])
+def test_unequal_eyes_both_orders(tmp_path, first, second, q_low, q_high):
+    write(tmp_path / "butterfly.txt", SWEEP, falling(SWEEP, *first), falling(SWEEP, *second))
     code, figures, _ = run_script(tmp_path)
     assert code == 0
-    assert figures["snm_q_low_mv"] == pytest.approx(Q_LOW * 1e3, abs=1e-3)
-    assert figures["snm_q_high_mv"] == pytest.approx(Q_HIGH * 1e3, abs=1e-3)
-    assert figures["read_snm_mv"] == pytest.approx(Q_LOW * 1e3, abs=1e-3)
-
-
-def test_unequal_eyes_smaller_second(tmp_path):
-    # Swapping the curves mirrors the butterfly about x = y, so the eyes swap
-    write(tmp_path / "butterfly.txt", SWEEP, falling(SWEEP, 0.55, 0.60), falling(SWEEP, 0.45, 0.50))
-    code, figures, _ = run_script(tmp_path)
-    assert code == 0
-    assert figures["snm_q_low_mv"] == pytest.approx(Q_HIGH * 1e3, abs=1e-3)
-    assert figures["snm_q_high_mv"] == pytest.approx(Q_LOW * 1e3, abs=1e-3)
+    assert figures["snm_q_low_mv"] == pytest.approx(q_low * 1e3, abs=1e-3)
+    assert figures["snm_q_high_mv"] == pytest.approx(q_high * 1e3, abs=1e-3)
     assert figures["read_snm_mv"] == pytest.approx(Q_LOW * 1e3, abs=1e-3)
 
 
