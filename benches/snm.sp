@@ -11,7 +11,7 @@ XB vdd vdd vdd vdd vdd vdd 0 vdd 0 q_b sw vdd 0 bitcell_probe
 
 * The sweep is a slow ramp, not a dc sweep. Under ngbehavior=hsa, which signoff
 * sets, a dc sweep restarts Newton at every point and took 12 s a run at 5 mV
-* steps; the 50 us ramp reads 0.1 mV above the dc sweep in 2 s (KLU).
+* steps; the 50 us ramp reads 0.01 to 0.3 mV above the dc sweep in 2 s (KLU).
 .option klu
 .control
 set wr_singlescale
