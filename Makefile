@@ -5,7 +5,7 @@ PYTEST = $(PYTHON) -m pytest -q -p no:cacheprovider
 export OMP_NUM_THREADS = 1
 
 LAYOUT_SOURCES = $(wildcard layout/*.tcl)
-CELLS = bitcell_probe
+CELLS = bitcell_probe latch_pair sense_amp
 GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all layouts signoff test unit model-params sensitivity clean

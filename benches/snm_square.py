@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from wrdata_table import TableError, read_table
+
 HEADER = ["sweep", "v(qb_a)", "v(q_b)"]
 MIN_POINTS = 100
 SQRT2 = math.sqrt(2.0)
@@ -14,28 +16,12 @@ class SnmError(Exception):
 
 
 def read_butterfly(path, vdd):
-    if not os.path.isfile(path):
-        raise SnmError(f"no butterfly file at {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise SnmError(f"{path} is empty")
-    if lines[0] != HEADER:
-        raise SnmError(f"{path}: header {' '.join(lines[0])!r} is not {' '.join(HEADER)!r}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 3:
-            raise SnmError(f"{path} line {number}: {len(fields)} fields, not 3")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SnmError(f"{path} line {number}: not a number: {' '.join(fields)}")
-        if not all(math.isfinite(value) for value in values):
-            raise SnmError(f"{path} line {number}: not finite: {' '.join(fields)}")
-        rows.append(values)
-    if len(rows) < MIN_POINTS:
-        raise SnmError(f"{path}: {len(rows)} points, fewer than {MIN_POINTS}")
-    data = np.array(rows)
+    try:
+        data = read_table(path, HEADER, "butterfly")
+    except TableError as error:
+        raise SnmError(str(error))
+    if len(data) < MIN_POINTS:
+        raise SnmError(f"{path}: {len(data)} points, fewer than {MIN_POINTS}")
     sweep, qb_a, q_b = data[:, 0], data[:, 1], data[:, 2]
     check_curves(sweep, qb_a, q_b, vdd)
     return sweep, qb_a, q_b

@@ -34,12 +34,12 @@ Findings of the first review
      - An NMOS read mux passes 0.06 mV of a 150 mV bitline split to the amplifier at ss, 1.4 V, 125 C, and a write leaves 0.6 V of residue on the data lines, so the bitline row would pass with a dead cell.
      - high
      - Reads go through PMOS pass gates (NMOS kept for write), the data lines are precharged and equalised with PRE_N, and the offset bench runs at the common mode that the tile delivers.
-     - Not built yet: the bitline bench with its WLE-low control under 5 mV, and the pattern bench.
+     - The offset bench holds one input of the extracted sense_amp at VDD and takes the other below it, as the PMOS read path delivers them (sa_offset rows). Not built yet: the bitline bench with its WLE-low control under 5 mV, and the pattern bench.
    * - DR5
      - Lowering SAE resets the amplifier and no output latch holds DOUT, so a controller sampling after SAE reads the reset level for every word.
      - medium
      - A set-reset latch per output, updated only while SAE is high. powerup_read gets two samples.
-     - Not built yet: the powerup and pattern benches, which sample DOUT just before the next SAE rises.
+     - The sense_amp's output latch is gated by SAE, and the offset bench reads DOUT of each of its 161 comparisons just before the next SAE rises, so a DOUT that fell back to a reset level would read the same at every comparison and fail the run as a staircase that never flips. Not built yet: the powerup and pattern benches, which sample DOUT the same way.
    * - DR6
      - With a true mean FHD of 8 %, the chance that one of 80 noisy runs exceeds the 12 % limit is 68 %, so fhd_enrollment fails at random.
      - high

@@ -47,6 +47,7 @@ namespace eval bensup {
     dict set rules nwell_to_ptap     0.13
     dict set rules tap_to_diff       0.13
     dict set rules tap_reach         15.0  ;# LU.2 and LU.3
+    dict set rules tap_enclose_end   0.12  ;# licon.7
 }
 
 # CONVERSION AND CHECKS
@@ -106,6 +107,105 @@ proc bensup::via1_cut {x y} {
     set half [expr {[rule via1] / 2}]
     paint_box via1 [expr {$x - $half}] [expr {$y - $half}] \
         [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# DEVICE PIECES
+
+# Clearance from a gate to the contact column beside it. A gate shorter than
+# the pad's spacing allows gets more, so its contact pad can sit beside the column.
+proc bensup::gate_clearance {length} {
+    set cut [rule contact]
+    return [expr {max([rule contact_to_gate], [rule li_spacing] + ($cut - $length + 1) / 2)}]
+}
+
+# Diffusion contacts in a column centred on x, as many as fit between the
+# diffusion edges y1 and y2, under one strip of local interconnect. Returns the
+# strip's y1 y2.
+proc bensup::contact_column {type x y1 y2} {
+    set cut [rule contact]
+    set half [expr {$cut / 2}]
+    set pitch [expr {$cut + [rule contact_spacing]}]
+    set span [expr {$y2 - $y1 - 2 * [rule diff_enclose]}]
+    if {$span < $cut} {
+        error "bensup: no room for a $type contact between $y1 and $y2"
+    }
+    set count [expr {1 + ($span - $cut) / $pitch}]
+    set used [expr {$cut + ($count - 1) * $pitch}]
+    set first [expr {$y1 + [rule diff_enclose] + ($span - $used) / 2}]
+    for {set i 0} {$i < $count} {incr i} {
+        set bottom [expr {$first + $i * $pitch}]
+        paint_box $type [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$bottom + $cut}]
+    }
+    set li_y1 [expr {$first - [rule li_enclose_end]}]
+    set li_y2 [expr {$first + $used + [rule li_enclose_end]}]
+    paint_box locali [expr {$x - $half}] $li_y1 [expr {$x + $half}] $li_y2
+    return [list $li_y1 $li_y2]
+}
+
+# A poly contact centred on (x, y), with its poly and local interconnect pads.
+proc bensup::poly_contact {x y} {
+    set half [expr {[rule contact] / 2}]
+    set side [expr {$half + [rule poly_enclose]}]
+    set end [expr {$half + [rule poly_enclose_end]}]
+    set li_end [expr {$half + [rule li_enclose_end]}]
+    paint_box poly [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
+    paint_box polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint_box locali [expr {$x - $half}] [expr {$y - $li_end}] [expr {$x + $half}] [expr {$y + $li_end}]
+}
+
+proc bensup::mcon_cut {x y} {
+    set half [expr {[rule mcon] / 2}]
+    paint_box mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Wires one via wide, so a via can land anywhere on them.
+proc bensup::track_width {} {
+    return [rule via1]
+}
+
+proc bensup::track_pitch {} {
+    return [expr {[track_width] + max([rule m1_spacing], [rule m2_spacing])}]
+}
+
+proc bensup::hwire {layer x1 x2 y} {
+    set half [expr {[track_width] / 2}]
+    paint_box $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc bensup::vwire {layer x y1 y2} {
+    set half [expr {[track_width] / 2}]
+    paint_box $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# How far a wire runs past the centre of the last contact on it.
+proc bensup::mcon_reach {} {
+    return [expr {[rule mcon] / 2 + [rule m1_enclose_mcon_end]}]
+}
+
+proc bensup::via_reach {} {
+    return [expr {[rule via1] / 2 + max([rule m1_enclose_via1_end], [rule m2_enclose_via1_end])}]
+}
+
+# Local interconnect up to metal 2 at (x, y): mcon, a metal 1 pad and via 1.
+proc bensup::li_to_m2 {x y} {
+    set half [expr {[rule via1] / 2}]
+    set reach [via_reach]
+    mcon_cut $x $y
+    paint_box metal1 [expr {$x - $half}] [expr {$y - $reach}] [expr {$x + $half}] [expr {$y + $reach}]
+    via1_cut $x $y
+}
+
+# Gate contact distance below a row of diffusion starting at y1, so that its
+# pad clears both the diffusion and the local interconnect of the contacts in
+# the row. Returns the contact's centre.
+proc bensup::pad_below {y1 width pad_gap} {
+    set cut [rule contact]
+    set span [expr {$width - 2 * [rule diff_enclose]}]
+    set pitch [expr {$cut + [rule contact_spacing]}]
+    set used [expr {$cut + (($span - $cut) / $pitch) * $pitch}]
+    set li_y1 [expr {$y1 + [rule diff_enclose] + ($span - $used) / 2 - [rule li_enclose_end]}]
+    set top [expr {min($y1 - $pad_gap, $li_y1 - [rule li_spacing] - [rule li_enclose_end])}]
+    return [expr {$top - $cut / 2}]
 }
 
 proc bensup::label_on {layer x1 y1 x2 y2 name} {

@@ -35,7 +35,7 @@ proc tap_ring_cuts {layer horizontal from to across pitch margin} {
 
 # One straight piece of tap: diffusion, contacts, local interconnect and metal 1
 # (and vias up to the metal 2 ring on substrate pieces). Internal units.
-proc tap_ring_piece {kind horizontal from to across_1 across_2 params {trim_from 1} {trim_to 1}} {
+proc tap_ring_piece {kind horizontal from to across_1 across_2 params {trim_from 1} {trim_to 1} {vias 1}} {
     if {$to <= $from} {
         return
     }
@@ -64,7 +64,7 @@ proc tap_ring_piece {kind horizontal from to across_1 across_2 params {trim_from
     }
     tap_ring_cuts $contact $horizontal $from $to $mid $pitch $margin
     tap_ring_cuts mcon $horizontal $from $to $mid $pitch $margin
-    if {$kind eq "p"} {
+    if {$kind eq "p" && $vias} {
         set via [bensup::rule via1]
         set a $from
         set b $to
@@ -205,5 +205,26 @@ proc tap_ring_draw {{params {}}} {
     bensup::paint_box metal2 $outer_x1 $y1 $x1 $y2
     bensup::paint_box metal2 $x2 $y1 $outer_x2 $y2
     bensup::label_on metal2 $outer_x1 $outer_y1 $outer_x2 $y1 VSS
+    return [list $outer_x1 $outer_y1 $outer_x2 $outer_y2]
+}
+
+# A closed guard ring of one kind of tap round the box x1 y1 x2 y2 (its inner
+# edges, internal units), with local interconnect and metal 1 all round and no
+# metal 2. Returns the outer edges.
+proc tap_ring_box {kind x1 y1 x2 y2 {params {}}} {
+    set p [dict merge [tap_ring_defaults] $params]
+    set ring [bensup::grid_units [dict get $p ring_w] ring_w]
+    set margin [bensup::grid_units [dict get $p end_margin] end_margin]
+    if {$margin < [bensup::rule tap_enclose_end]} {
+        error "bensup: guard ring end margin [dict get $p end_margin] um leaves the corner contacts short of tap"
+    }
+    set outer_x1 [expr {$x1 - $ring}]
+    set outer_y1 [expr {$y1 - $ring}]
+    set outer_x2 [expr {$x2 + $ring}]
+    set outer_y2 [expr {$y2 + $ring}]
+    tap_ring_piece $kind 1 $outer_x1 $outer_x2 $outer_y1 $y1 $p 0 0 0
+    tap_ring_piece $kind 1 $outer_x1 $outer_x2 $y2 $outer_y2 $p 0 0 0
+    tap_ring_piece $kind 0 $y1 $y2 $outer_x1 $x1 $p 0 0 0
+    tap_ring_piece $kind 0 $y1 $y2 $x2 $outer_x2 $p 0 0 0
     return [list $outer_x1 $outer_y1 $outer_x2 $outer_y2]
 }

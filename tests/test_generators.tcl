@@ -5,6 +5,7 @@ configure -verbose {pass error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout bitcell_probe.tcl]
+source [file join $root layout sense_amp.tcl]
 
 set scratch [file join [file normalize [expr {[info exists ::env(BUILD_DIR)] ? $::env(BUILD_DIR) : "build"}]] test_generators]
 file delete -force $scratch
@@ -130,6 +131,68 @@ test probe_drawn {the default probe writes every cell} -body {
     bitcell_probe_draw [dict create outdir $folder]
     lsort [glob -tails -directory $folder *.mag]
 } -result {bitcell.mag bitcell_probe.mag bitcell_probe_ring.mag cross_coupled_pair.mag}
+
+# LATCH PAIR
+
+# The pair is saved by the cell that places it, so a drawn pair writes nothing.
+test latch_width_at_minimum {0.42 um NMOS A fingers are drawn} -body {
+    lrange [draw_fails latch_width_at_minimum latch_pair_draw {nmos_a_w 0.42}] 0 1
+} -result {0 0}
+
+test latch_width_under_minimum {0.415 um NMOS B fingers stop the script} -body {
+    draw_fails latch_width_under_minimum latch_pair_draw {nmos_b_w 0.415}
+} -match glob -result {1 0 {*NMOS B width = 0.415 um is under the kit minimum of 0.42 um*}}
+
+test latch_length_under_minimum {a 0.145 um PMOS length stops the script} -body {
+    draw_fails latch_length_under_minimum latch_pair_draw {pmos_l 0.145}
+} -match glob -result {1 0 {*PMOS length = 0.145 um is under the kit minimum of 0.15 um*}}
+
+test latch_width_off_grid {2.002 um NMOS A fingers are off the grid} -body {
+    draw_fails latch_width_off_grid latch_pair_draw {nmos_a_w 2.002}
+} -match glob -result {1 0 {*NMOS A width = 2.002 um is off the 0.005 um manufacturing grid*}}
+
+test latch_width_not_a_number {a PMOS width that is not a number stops the script} -body {
+    draw_fails latch_width_not_a_number latch_pair_draw {pmos_w 0.84u}
+} -match glob -result {1 0 {*PMOS width is not a number: '0.84u'*}}
+
+test latch_ring_gap_short {a guard ring gap under the diffusion spacing stops the script} -body {
+    draw_fails latch_ring_gap_short latch_pair_draw {ring_gap 0.265}
+} -match glob -result {1 0 {*guard ring gap = 0.265 um is under the kit minimum of 0.27 um*}}
+
+test latch_drawn {the default pair has its spines placed as mirror images} -body {
+    set pair [latch_pair_draw]
+    list [expr {[dict get $pair spine_x] + [dict get $pair spine_y] == [dict get $pair width]}] \
+        [expr {[lindex [dict get $pair x_ends] end] - [lindex [dict get $pair x_ends] 0] \
+            == [lindex [dict get $pair y_ends] end] - [lindex [dict get $pair y_ends] 0]}]
+} -result {1 1}
+
+# SENSE AMPLIFIER
+
+test sense_tail_at_minimum {0.42 um tail fingers are drawn} -body {
+    lrange [draw_fails sense_tail_at_minimum sense_amp_draw {tail_w 0.42}] 0 1
+} -result {0 2}
+
+test sense_iso_under_minimum {0.415 um isolation devices stop the script} -body {
+    draw_fails sense_iso_under_minimum sense_amp_draw {iso_w 0.415}
+} -match glob -result {1 0 {*isolation device width = 0.415 um is under the kit minimum of 0.42 um*}}
+
+test sense_pair_under_minimum {a pair size under the minimum stops the sense amplifier too} -body {
+    draw_fails sense_pair_under_minimum sense_amp_draw {nmos_a_w 0.415}
+} -match glob -result {1 0 {*NMOS A width = 0.415 um is under the kit minimum*}}
+
+test sense_length_off_grid {a 0.152 um logic length is off the grid} -body {
+    draw_fails sense_length_off_grid sense_amp_draw {logic_l 0.152}
+} -match glob -result {1 0 {*logic NMOS length = 0.152 um is off the 0.005 um manufacturing grid*}}
+
+test sense_width_not_a_number {a tail width that is not a number stops the script} -body {
+    draw_fails sense_width_not_a_number sense_amp_draw {tail_w one}
+} -match glob -result {1 0 {*tail width is not a number: 'one'*}}
+
+test sense_drawn {the default sense amplifier writes itself and its pair} -body {
+    set folder [fresh sense_drawn]
+    sense_amp_draw [dict create outdir $folder]
+    lsort [glob -tails -directory $folder *.mag]
+} -result {latch_pair.mag sense_amp.mag}
 
 set failed $::tcltest::numTests(Failed)
 set total $::tcltest::numTests(Total)
