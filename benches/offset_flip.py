@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from wrdata_table import TableError, read_table
+from post_input import TableError, read_table, signoff_supply
 
 HEADER = ["time", "v(in)", "v(inb)", "v(sae)", "v(dout)"]
 MIN_COMPARISONS = 20
@@ -113,16 +113,11 @@ def main(argv):
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", ""))
-    except ValueError:
-        print(f"offset_flip: SIGNOFF_VDD {os.environ.get('SIGNOFF_VDD')!r} is not a number",
-              file=sys.stderr)
-        return 1
-    try:
+        vdd = signoff_supply()
         data = read_log(os.path.join(folder, argv[1]))
         diff, decisions = comparisons(data, vdd)
         offset, mixed, step = flip_point(diff, decisions)
-    except OffsetError as error:
+    except (OffsetError, TableError) as error:
         print(f"offset_flip: {error}", file=sys.stderr)
         return 1
     print(f"offset_mv = {offset * 1e3:.3f}")

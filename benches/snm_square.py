@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from wrdata_table import TableError, read_table
+from post_input import TableError, read_table, signoff_supply
 
 HEADER = ["sweep", "v(qb_a)", "v(q_b)"]
 MIN_POINTS = 100
@@ -134,16 +134,10 @@ def main(argv):
         print("usage: snm_square.py BUTTERFLY_FILE", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    supply = os.environ.get("SIGNOFF_VDD")
     try:
-        if supply is None:
-            raise SnmError("SIGNOFF_VDD is not set")
-        try:
-            vdd = float(supply)
-        except ValueError:
-            raise SnmError(f"SIGNOFF_VDD is not a number: {supply!r}")
+        vdd = signoff_supply()
         q_low, q_high = eyes(*read_butterfly(os.path.join(folder, argv[1]), vdd))
-    except SnmError as error:
+    except (SnmError, TableError) as error:
         print(f"snm_square: {error}", file=sys.stderr)
         return 1
     print(f"snm_q_low_mv = {q_low * 1e3:.3f}")

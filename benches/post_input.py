@@ -31,3 +31,17 @@ def read_table(path, header, what):
             raise TableError(f"{path} line {number}: not finite: {' '.join(fields)}")
         rows.append(values)
     return np.array(rows).reshape(len(rows), len(header))
+
+
+# The supply that signoff sets for the run, in volts.
+def signoff_supply():
+    supply = os.environ.get("SIGNOFF_VDD")
+    if supply is None:
+        raise TableError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(supply)
+    except ValueError:
+        raise TableError(f"SIGNOFF_VDD is not a number: {supply!r}")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise TableError(f"SIGNOFF_VDD is not a positive number: {supply!r}")
+    return vdd
