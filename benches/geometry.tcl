@@ -95,14 +95,13 @@ proc geometry::pitch {gds top {child bitcell}} {
     set cells 0
     foreach instance [instance list children] {
         if {[instance list celldef $instance] ne $child} continue
-        select cell $instance
-        lassign [select bbox] x1 y1 x2 y2
+        # The abutment box, not the drawn extent: implants of the edge diffusion reach past the cell
+        lassign [instance list abutment $instance] x1 y1 x2 y2
         lappend xs $x1
         lappend ys $y1
         lappend sizes [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
         incr cells
     }
-    select clear
     if {$cells == 0} {
         error "geometry: $top holds no $child"
     }

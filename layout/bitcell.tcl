@@ -4,8 +4,8 @@ proc bitcell_defaults {} {
     return [cross_coupled_pair_defaults]
 }
 
-# Mirrored 6T cell: wordline along the bottom edge, the shared n-well along the
-# top edge, bitlines and VSS on metal 2, wordline and VDD on metal 1. Every
+# Point-symmetric 6T cell: bitlines, VDD and VSS run up the cell on metal 2, the
+# wordline across its middle on metal 1, and the n-well up its centre. Every
 # shape stays inside the cell's box, so that mirrored neighbours abut.
 proc bitcell_draw {{params {}}} {
     set p [dict merge [bitcell_defaults] $params]
@@ -16,9 +16,10 @@ proc bitcell_draw {{params {}}} {
     set half [expr {$cut / 2}]
     set li_end [bensup::rule li_enclose_end]
     set via_half [expr {[bensup::rule via1] / 2}]
-    set m2_side [bensup::rule m2_enclose_via1]
-    set m1_side [bensup::rule m1_enclose_via1]
-    set m1_end [bensup::rule m1_enclose_via1_end]
+    set mcon_side [bensup::rule m1_enclose_mcon]
+    set mcon_end [bensup::rule m1_enclose_mcon_end]
+    set via_end [bensup::rule m1_enclose_via1_end]
+    set upper [expr {$height - $track}]
 
     bensup::start_cell bitcell
     box values 0 0 0 0
@@ -26,85 +27,58 @@ proc bitcell_draw {{params {}}} {
     identify pair
     select clear
 
-    # ACCESS DIFFUSION, BOTH SIDES
-    set pair_x1 [expr {$q_cut_x1 - [bensup::rule diff_enclose]}]
-    bensup::paint_box ndiff $diff_x1 $band_y1 $pair_x1 $access_y2
-    bensup::paint_box ndiff [bensup::mirror_x $f $pair_x1] $band_y1 [bensup::mirror_x $f $diff_x1] $access_y2
+    # ACCESS DIFFUSION
+    bensup::paint_pair $f ndiff $nd_x1 $jog_y $pg_x2 $height
 
-    # WORDLINE: POLY LINE, ACCESS GATES, STRAP TO METAL 1
-    bensup::paint_box poly 0 $wl_y1 $width $wl_y2
-    set gate_top [expr {$access_y2 + [bensup::rule poly_endcap]}]
-    bensup::paint_box poly $wl_gate_x1 $wl_y1 [expr {$wl_gate_x1 + $gate}] $gate_top
-    bensup::paint_box poly [bensup::mirror_x $f [expr {$wl_gate_x1 + $gate}]] $wl_y1 \
-        [bensup::mirror_x $f $wl_gate_x1] $gate_top
-    set wl_cut_y1 [expr {($wl_y1 + $wl_y2 - $cut) / 2}]
-    set wl_cut_y2 [expr {$wl_cut_y1 + $cut}]
-    bensup::paint_box polycont [expr {$centre - $half}] $wl_cut_y1 [expr {$centre + $half}] $wl_cut_y2
-    bensup::paint_box locali [expr {$centre - $half - $li_end}] $wl_cut_y1 [expr {$centre + $half + $li_end}] $wl_cut_y2
-    bensup::paint_box mcon [expr {$centre - $half}] $wl_cut_y1 [expr {$centre + $half}] $wl_cut_y2
-    set wl_m1_y1 [expr {$wl_cut_y1 - [bensup::rule m1_enclose_mcon]}]
-    set wl_m1_y2 [expr {$wl_cut_y2 + [bensup::rule m1_enclose_mcon]}]
-    bensup::paint_box metal1 0 $wl_m1_y1 $width $wl_m1_y2
+    # WORDLINE: ACCESS GATE, CONTACT NEXT TO THE CELL EDGE, STRAP DOWN TO METAL 1
+    bensup::paint_pair $f poly 0 $high_y1 [expr {$pg_x2 + [bensup::rule poly_endcap]}] $high_y2
+    bensup::paint_pair $f poly 0 [expr {$upper - $half - [bensup::rule poly_enclose_end]}] \
+        [expr {$wl_x + $half + [bensup::rule poly_enclose]}] [expr {$upper + $half + [bensup::rule poly_enclose_end]}]
+    bensup::paint_pair $f polycont [expr {$wl_x - $half}] [expr {$upper - $half}] [expr {$wl_x + $half}] [expr {$upper + $half}]
+    bensup::paint_pair $f locali [expr {$wl_x - $half}] [expr {$mid - $half}] \
+        [expr {$wl_x + $half}] [expr {$upper + $half + $li_end}]
+    bensup::paint_pair $f mcon [expr {$wl_x - $half}] [expr {$mid - $half}] [expr {$wl_x + $half}] [expr {$mid + $half}]
+    set wl_y1 [expr {$mid - $half - $mcon_side}]
+    set wl_y2 [expr {$mid + $half + $mcon_side}]
+    bensup::paint_box metal1 0 $wl_y1 $width $wl_y2
 
-    # BITLINE CONTACTS AND METAL 2 COLUMNS (BL, VSS, BLB)
-    set cut_y1 $q_cut_y1
-    set cut_y2 [expr {$q_cut_y1 + $cut}]
-    set cut_mid [expr {$q_cut_y1 + $half}]
-    foreach x1 [list $bl_cut_x1 [bensup::mirror_x $f [expr {$bl_cut_x1 + $cut}]]] {
-        set x2 [expr {$x1 + $cut}]
-        set mid [expr {$x1 + $half}]
-        bensup::paint_box ndiffc $x1 $cut_y1 $x2 $cut_y2
-        bensup::paint_box locali $x1 [expr {$cut_y1 - $li_end}] $x2 [expr {$cut_y2 + $li_end}]
-        bensup::paint_box mcon $x1 $cut_y1 $x2 $cut_y2
-        bensup::paint_box metal1 [expr {$mid - $via_half - $m1_side}] [expr {$cut_mid - $via_half - $m1_end}] \
-            [expr {$mid + $via_half + $m1_side}] [expr {$cut_mid + $via_half + $m1_end}]
-        bensup::via1_cut $mid $cut_mid
-        bensup::paint_box metal2 [expr {$mid - $via_half - $m2_side}] 0 [expr {$mid + $via_half + $m2_side}] $height
-    }
-    set vss_mid [expr {$vss_cut_y1 + $half}]
-    bensup::paint_box mcon [expr {$centre - $half}] $vss_cut_y1 [expr {$centre + $half}] [expr {$vss_cut_y1 + $cut}]
-    bensup::paint_box metal1 [expr {$centre - $via_half - $m1_side}] [expr {$vss_mid - $via_half - $m1_end}] \
-        [expr {$centre + $via_half + $m1_side}] [expr {$vss_mid + $via_half + $m1_end}]
-    bensup::via1_cut $centre $vss_mid
-    bensup::paint_box metal2 [expr {$centre - $via_half - $m2_side}] 0 [expr {$centre + $via_half + $m2_side}] $height
+    # BITLINE CONTACT AND COLUMN
+    set bl_y [expr {$height - $edge}]
+    bensup::paint_pair $f ndiffc [expr {$n_x - $half}] [expr {$bl_y - $half}] [expr {$n_x + $half}] [expr {$bl_y + $half}]
+    bensup::paint_pair $f locali [expr {$n_x - $half - $li_end}] [expr {$bl_y - $half}] \
+        [expr {$n_x + $half + $li_end}] [expr {$bl_y + $half}]
+    bensup::paint_pair $f mcon [expr {$n_x - $half}] [expr {$bl_y - $half}] [expr {$n_x + $half}] [expr {$bl_y + $half}]
+    bensup::paint_pair $f metal1 [expr {$n_x - $half - $mcon_end}] [expr {$bl_y - $via_half - $via_end}] \
+        [expr {$n_x + $half + $mcon_end}] $height
+    bensup::paint_pair $f via1 [expr {$n_x - $via_half}] [expr {$bl_y - $via_half}] [expr {$n_x + $via_half}] [expr {$bl_y + $via_half}]
+    bensup::paint_pair $f metal2 [expr {$n_x - $via_half}] 0 [expr {$n_x + $via_half}] $height
 
-    # VDD: LOCAL INTERCONNECT UP TO A RAIL ON THE TOP EDGE
-    # The mirrored row above puts its contact next to this one, so each stays
-    # half the contact spacing clear of the shared edge.
-    set mcon_y1 [expr {$height - [bensup::rule mcon_spacing] / 2 - $cut}]
-    set rail_y1 [expr {$mcon_y1 - [bensup::rule m1_enclose_mcon]}]
-    bensup::paint_box locali [expr {$centre - $half}] $qp_cut_y1 [expr {$centre + $half}] $height
-    bensup::paint_box mcon [expr {$centre - $half}] $mcon_y1 [expr {$centre + $half}] [expr {$mcon_y1 + $cut}]
-    bensup::paint_box metal1 0 $rail_y1 $width $height
+    # VSS: PULL-DOWN SOURCE OVER TO A COLUMN ON THE CELL EDGE
+    # Contacts may not abut across subcells, so the via keeps half the cut
+    # spacing from the edge and the neighbour's via.
+    set vss_x1 [bensup::rule via1_edge]
+    set vss_x2 [expr {$vss_x1 + 2 * $via_half}]
+    bensup::paint_pair $f mcon [expr {$n_x - $half}] [expr {$edge - $half}] [expr {$n_x + $half}] [expr {$edge + $half}]
+    bensup::paint_pair $f metal1 0 0 [expr {$n_x + $half + $mcon_end}] [expr {$edge + $via_half + $via_end}]
+    bensup::paint_pair $f via1 $vss_x1 [expr {$edge - $via_half}] $vss_x2 [expr {$edge + $via_half}]
+    bensup::paint_pair $f metal2 0 0 $vss_x2 $height
 
-    # STORAGE NODE PADS ON METAL 1, FOR PROBING
-    set pad_width [expr {$cut + 2 * [bensup::rule m1_enclose_mcon]}]
-    set min_area [expr {[dict get $bensup::rules m1_min_area] / $bensup::unit / $bensup::unit}]
-    set pad_half_y [expr {int(ceil($min_area / $pad_width / 2.0))}]
-    set node_mid [expr {$pad1_cut_y1 + $half}]
-    foreach x1 [list $q_cut_x1 [bensup::mirror_x $f [expr {$q_cut_x1 + $cut}]]] {
-        set x2 [expr {$x1 + $cut}]
-        bensup::paint_box mcon $x1 [expr {$node_mid - $half}] $x2 [expr {$node_mid + $half}]
-        bensup::paint_box metal1 [expr {$x1 - [bensup::rule m1_enclose_mcon]}] [expr {$node_mid - $pad_half_y}] \
-            [expr {$x2 + [bensup::rule m1_enclose_mcon]}] [expr {$node_mid + $pad_half_y}]
-    }
-    bensup::label_on metal1 $q_cut_x1 [expr {$node_mid - $half}] [expr {$q_cut_x1 + $cut}] [expr {$node_mid + $half}] Q
-    set qb_x1 [bensup::mirror_x $f [expr {$q_cut_x1 + $cut}]]
-    bensup::label_on metal1 $qb_x1 [expr {$node_mid - $half}] [expr {$qb_x1 + $cut}] [expr {$node_mid + $half}] QB
-
-    # N-WELL ALONG THE TOP EDGE
-    bensup::paint_box nwell 0 $nwell_y1 $width $height
+    # VDD: PULL-UP SOURCE OVER TO A COLUMN ON THE CENTRE LINE
+    set vdd_m1_x2 [expr {$centre + $via_half + $via_end}]
+    bensup::paint_pair $f mcon [expr {$p_x - $half}] [expr {$edge - $half}] [expr {$p_x + $half}] [expr {$edge + $half}]
+    bensup::paint_pair $f metal1 [expr {$p_x - $half - $mcon_end}] 0 $vdd_m1_x2 [expr {$edge + $via_half + $via_end}]
+    bensup::paint_pair $f via1 [expr {$centre - $via_half}] [expr {$edge - $via_half}] \
+        [expr {$centre + $via_half}] [expr {$edge + $via_half}]
+    bensup::paint_box metal2 [expr {$centre - $via_half}] 0 [expr {$centre + $via_half}] $height
 
     # LABELS
-    set bl_mid [expr {$bl_cut_x1 + $half}]
-    set blb_mid [bensup::mirror_x $f $bl_mid]
-    bensup::label_on metal2 [expr {$bl_mid - 10}] 0 [expr {$bl_mid + 10}] $height BL
-    bensup::label_on metal2 [expr {$blb_mid - 10}] 0 [expr {$blb_mid + 10}] $height BLB
-    bensup::label_on metal1 0 $wl_m1_y1 $width $wl_m1_y2 WL
-    bensup::label_on metal1 0 $rail_y1 $width $height VDD
-    bensup::label_on metal2 [expr {$centre - 10}] 0 [expr {$centre + 10}] $height VSS
+    set bl [list [expr {$n_x - 10}] 0 [expr {$n_x + 10}] $height]
+    bensup::label_on metal2 {*}$bl BL
+    bensup::label_on metal2 {*}[bensup::turn $f {*}$bl] BLB
+    bensup::label_on metal1 0 $wl_y1 $width $wl_y2 WL
+    bensup::label_on metal2 [expr {$centre - 10}] 0 [expr {$centre + 10}] $height VDD
+    bensup::label_on metal2 0 0 $vss_x2 $height VSS
     property FIXED_BBOX "0 0 $width $height"
     bensup::save_cell bitcell [dict get $p outdir]
-    dict set f rail_y1 $rail_y1
     return $f
 }

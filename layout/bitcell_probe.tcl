@@ -2,29 +2,34 @@ source [file join [file dirname [info script]] bitcell.tcl]
 source [file join [file dirname [info script]] tap_ring.tcl]
 
 proc bitcell_probe_defaults {} {
-    return [dict merge [bitcell_defaults] [dict create rows 3 columns 3 ring_gap 0.3]]
+    return [dict merge [bitcell_defaults] [dict create rows 3 columns 3 ring_gap 0.7]]
 }
 
-# Rows alternate upright and flipped, so that pairs of rows share an n-well or
-# a wordline edge. Columns alternate too, keeping bitlines of neighbours apart.
-proc bitcell_probe_strips {frame rows} {
-    set height [dict get $frame height]
-    set well [dict get $frame nwell_y1]
+# Rows alternate upright and flipped, and so do columns, so that neighbours
+# share their edge rails. The n-well runs up the middle of each column, so every
+# column is one strip that meets the ring at the bottom and the top.
+proc bitcell_probe_strips {frame columns} {
+    set width [dict get $frame width]
+    set well [dict get $frame nwell_x1]
     set strips {}
-    for {set row 0} {$row < $rows} {incr row} {
-        set base [expr {$row * $height}]
-        if {$row % 2 == 0} {
-            set strip [list [expr {$base + $well}] [expr {$base + $height}]]
-        } else {
-            set strip [list $base [expr {$base + $height - $well}]]
-        }
-        if {[llength $strips] > 0 && [lindex $strips end 1] == [lindex $strip 0]} {
-            lset strips end 1 [lindex $strip 1]
-        } else {
-            lappend strips $strip
-        }
+    for {set column 0} {$column < $columns} {incr column} {
+        set base [expr {$column * $width}]
+        lappend strips [list [expr {$base + $well}] [expr {$base + $width - $well}]]
     }
     return $strips
+}
+
+# A point of the cell in the probe, for the cell at row and column.
+proc bitcell_probe_point {frame row column x y} {
+    set width [dict get $frame width]
+    set height [dict get $frame height]
+    if {$column % 2} {
+        set x [expr {$width - $x}]
+    }
+    if {$row % 2} {
+        set y [expr {$height - $y}]
+    }
+    return [list [expr {$column * $width + $x}] [expr {$row * $height + $y}]]
 }
 
 proc bitcell_probe_draw {{params {}}} {
@@ -47,7 +52,7 @@ proc bitcell_probe_draw {{params {}}} {
 
     # EVERY CHECK BEFORE ANYTHING IS WRITTEN
     set strips_um {}
-    foreach strip [bitcell_probe_strips $f $rows] {
+    foreach strip [bitcell_probe_strips $f $columns] {
         lappend strips_um [list [expr {[lindex $strip 0] * $unit}] [expr {[lindex $strip 1] * $unit}]]
     }
     set ring_name bitcell_probe_ring
@@ -55,7 +60,7 @@ proc bitcell_probe_draw {{params {}}} {
         inner [list [expr {-$gap * $unit}] [expr {-$gap * $unit}] \
             [expr {($array_w + $gap) * $unit}] [expr {($array_h + $gap) * $unit}]] \
         contents [list 0 0 [expr {$array_w * $unit}] [expr {$array_h * $unit}]] \
-        strips $strips_um]
+        strips $strips_um strip_sides bottom_top]
     tap_ring_check $ring_params
 
     set f [bitcell_draw $p]
@@ -91,75 +96,61 @@ proc bitcell_probe_draw {{params {}}} {
     identify ring
     select clear
 
-    # VDD RAILS OUT TO THE N+ TAPS
-    set ring [bensup::grid_units [dict get [tap_ring_defaults] ring_w] ring_w]
-    set rail_h [expr {$height - [dict get $f rail_y1]}]
-    for {set row 0} {$row < $rows} {incr row} {
-        if {$row % 2 == 0} {
-            set rail_y1 [expr {($row + 1) * $height - $rail_h}]
-        } else {
-            set rail_y1 [expr {$row * $height}]
+    # VDD STRAPS OF THE EDGE ROWS OUT TO THE N+ TAPS, VSS COLUMNS OUT TO THE RING
+    set via_half [expr {[bensup::rule via1] / 2}]
+    set strap_x1 [expr {[dict get $f p_x] - [bensup::rule contact] / 2 - [bensup::rule m1_enclose_mcon_end]}]
+    set strap_x2 [expr {[dict get $f centre] + $via_half + [bensup::rule m1_enclose_via1_end]}]
+    foreach {row y1 y2} [list 0 [expr {-$gap - 10}] 0 [expr {$rows - 1}] $array_h [expr {$array_h + $gap + 10}]] {
+        set edge_y [expr {$row == 0 ? 0 : $height}]
+        for {set column 0} {$column < $columns} {incr column} {
+            lassign [bitcell_probe_point $f $row $column $strap_x1 $edge_y] a
+            lassign [bitcell_probe_point $f $row $column $strap_x2 $edge_y] b
+            # the top row's edge strap is the turned one when the row is upright
+            if {$row == $rows - 1 && $row % 2 == 0} {
+                lassign [list [expr {2 * $column * $width + $width - $a}] [expr {2 * $column * $width + $width - $b}]] a b
+            }
+            bensup::paint_box metal1 [expr {min($a, $b)}] [expr {min($y1, $y2)}] [expr {max($a, $b)}] [expr {max($y1, $y2)}]
         }
-        set rail_y2 [expr {$rail_y1 + $rail_h}]
-        bensup::paint_box metal1 [expr {-$gap - $ring}] $rail_y1 0 $rail_y2
-        bensup::paint_box metal1 $array_w $rail_y1 [expr {$array_w + $gap + $ring}] $rail_y2
-    }
-
-    # VSS COLUMNS OUT TO THE RING
-    set m2_half [expr {[bensup::rule via1] / 2 + [bensup::rule m2_enclose_via1]}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$column * $width + $centre}]
-        bensup::paint_box metal2 [expr {$x - $m2_half}] [expr {-$gap - 10}] [expr {$x + $m2_half}] 0
-        bensup::paint_box metal2 [expr {$x - $m2_half}] $array_h [expr {$x + $m2_half}] [expr {$array_h + $gap + 10}]
+        for {set column 0} {$column <= $columns} {incr column} {
+            set x [expr {$column * $width}]
+            set reach [expr {[bensup::rule via1_edge] + 2 * $via_half}]
+            bensup::paint_box metal2 [expr {max(0, $x - $reach)}] [expr {min($y1, $y2)}] \
+                [expr {min($array_w, $x + $reach)}] [expr {max($y1, $y2)}]
+        }
     }
 
     # PORTS
-    set bl_x [expr {[dict get $f bl_cut_x1] + [bensup::rule contact] / 2}]
+    set bl_x [dict get $f n_x]
     for {set column 0} {$column < $columns} {incr column} {
-        set left [expr {$column * $width + $bl_x}]
-        set right [expr {($column + 1) * $width - $bl_x}]
-        if {$column % 2} {
-            lassign [list $right $left] left right
-        }
+        lassign [bitcell_probe_point $f 0 $column $bl_x 0] left
+        lassign [bitcell_probe_point $f 0 $column [bensup::mirror_x $f $bl_x] 0] right
         bensup::paint_box metal2 [expr {$left - 10}] 0 [expr {$left + 10}] 20
         bensup::label_on metal2 [expr {$left - 10}] 0 [expr {$left + 10}] 20 BL$column
         bensup::paint_box metal2 [expr {$right - 10}] 0 [expr {$right + 10}] 20
         bensup::label_on metal2 [expr {$right - 10}] 0 [expr {$right + 10}] 20 BLB$column
     }
-    set wl_mid [expr {([dict get $f wl_y1] + [dict get $f wl_y2]) / 2}]
     for {set row 0} {$row < $rows} {incr row} {
-        if {$row % 2 == 0} {
-            set y [expr {$row * $height + $wl_mid}]
-        } else {
-            set y [expr {($row + 1) * $height - $wl_mid}]
-        }
+        set y [expr {$row * $height + [dict get $f mid]}]
         bensup::paint_box metal1 0 [expr {$y - 10}] 20 [expr {$y + 10}]
         bensup::label_on metal1 0 [expr {$y - 10}] 20 [expr {$y + 10}] WL$row
     }
     set centre_row [expr {$rows / 2}]
     set centre_column [expr {$columns / 2}]
-    set node_y [expr {[dict get $f pad1_cut_y1] + [bensup::rule contact] / 2}]
-    set q_x [expr {[dict get $f q_cut_x1] + [bensup::rule contact] / 2}]
-    set qb_x [expr {$width - $q_x}]
-    if {$centre_column % 2} {
-        lassign [list $qb_x $q_x] q_x qb_x
+    set node_x [dict get $f n_x]
+    set q [bitcell_probe_point $f $centre_row $centre_column $node_x [dict get $f mid]]
+    set qb [bitcell_probe_point $f $centre_row $centre_column [bensup::mirror_x $f $node_x] [dict get $f mid]]
+    foreach {name point} [list Q $q QB $qb] {
+        lassign $point x y
+        bensup::label_on locali [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}] $name
     }
-    if {$centre_row % 2} {
-        set node_y [expr {$height - $node_y}]
-    }
-    set base_x [expr {$centre_column * $width}]
-    set base_y [expr {$centre_row * $height + $node_y}]
-    foreach {name x} [list Q $q_x QB $qb_x] {
-        set x [expr {$base_x + $x}]
-        bensup::paint_box metal1 [expr {$x - 10}] [expr {$base_y - 10}] [expr {$x + 10}] [expr {$base_y + 10}]
-        bensup::label_on metal1 [expr {$x - 10}] [expr {$base_y - 10}] [expr {$x + 10}] [expr {$base_y + 10}] $name
-    }
-    set bus_x [expr {-$gap - $ring - [bensup::rule m1_spacing] - 10}]
-    bensup::paint_box metal1 [expr {$bus_x - 10}] [expr {$height - 10}] $bus_x [expr {$height + 10}]
-    bensup::label_on metal1 [expr {$bus_x - 10}] [expr {$height - 10}] $bus_x [expr {$height + 10}] VDD
-    set ring_y [expr {-$gap - 20}]
-    bensup::paint_box metal2 0 [expr {$ring_y - 10}] 20 $ring_y
-    bensup::label_on metal2 0 [expr {$ring_y - 10}] 20 $ring_y VSS
+    set ring [bensup::grid_units [dict get [tap_ring_defaults] ring_w] ring_w]
+    set bus_y [expr {-$gap - $ring - [bensup::rule m1_spacing] - 10}]
+    set bus_x [lindex [bitcell_probe_strips $f 1] 0 1]
+    bensup::paint_box metal1 [expr {$bus_x - 20}] [expr {$bus_y - 10}] $bus_x $bus_y
+    bensup::label_on metal1 [expr {$bus_x - 20}] [expr {$bus_y - 10}] $bus_x $bus_y VDD
+    set ring_x [expr {-$gap - 20}]
+    bensup::paint_box metal2 [expr {$ring_x - 10}] 0 $ring_x 20
+    bensup::label_on metal2 [expr {$ring_x - 10}] 0 $ring_x 20 VSS
 
     bensup::save_cell bitcell_probe [dict get $p outdir]
     return $f

@@ -33,6 +33,7 @@ namespace eval bensup {
     dict set rules m1_enclose_mcon_end 0.06
     dict set rules m1_min_area       0.083
     dict set rules via1              0.26   ;# Magic draws a via with its 0.055 um enclosure
+    dict set rules via1_edge         0.03   ;# via1 cut spacing less both enclosures, halved
     dict set rules m1_enclose_via1   0
     dict set rules m1_enclose_via1_end 0.03
     dict set rules m2_width          0.14
@@ -272,8 +273,13 @@ proc bensup::write_gds {name outdir} {
 
 # BITCELL FRAME
 
-# Every coordinate of the mirrored 6T cell, in internal units, from the device
-# sizes. The cross-coupled pair, the bitcell and the edge dummy all draw from it.
+# Every coordinate of the 6T cell, in internal units, from the device sizes.
+# The cell is point-symmetric about its centre: turning it by 180 degrees maps
+# Q onto QB, BL onto BLB and every rail onto itself, so both storage nodes see
+# the same wiring. The left half is given here; the right half is its turn.
+# Inverter 1 (input QB, output Q) sits in the lower half, inverter 2 in the
+# upper half. Contacts on the top and bottom edges stay half the contact
+# spacing clear of them, so that mirrored rows abut without sharing a cut.
 proc bensup::bitcell_frame {params} {
     foreach {key what} {access_w "access device" pd_w "pull-down" pu_w "pull-up"} {
         check_device [dict get $params $key] [dict get $params l] $what
@@ -287,62 +293,79 @@ proc bensup::bitcell_frame {params} {
     set gate [grid_units [dict get $params l] l]
 
     set cut [rule contact]
+    set half [expr {$cut / 2}]
     set cut_gate [rule contact_to_gate]
-    set poly_space [rule poly_spacing]
-    set endcap [rule poly_endcap]
     set pad_side [rule poly_enclose]
-    set pad_end [rule poly_enclose_end]
+    set f [dict create gate $gate]
 
-    # X, LEFT HALF; THE RIGHT HALF IS ITS MIRROR
-    set f [dict create]
-    dict set f diff_x1 [expr {[rule diff_spacing] / 2}]
-    dict set f bl_cut_x1 [expr {[dict get $f diff_x1] + [rule diff_enclose_end]}]
-    dict set f wl_gate_x1 [expr {[dict get $f bl_cut_x1] + $cut + $cut_gate}]
-    dict set f q_cut_x1 [expr {[dict get $f wl_gate_x1] + $gate + $cut_gate}]
-    dict set f jog_x [expr {[dict get $f wl_gate_x1] + $gate + [rule poly_diff_spacing]}]
-    set gate1 [expr {max([dict get $f q_cut_x1] + $cut + $cut_gate, [dict get $f jog_x] + [rule diff_overhang])}]
-    dict set f gate1_x1 $gate1
-    dict set f pad1_cut_x1 [expr {[dict get $f q_cut_x1] + $cut + [rule li_spacing]}]
-    set pad_x2 [expr {[dict get $f pad1_cut_x1] + $cut + $pad_side}]
-    if {[dict get $f pad1_cut_x1] - $pad_side > $gate1 + $gate} {
-        error "bensup: the gate contact pad does not reach its gate"
-    }
-    set centre [expr {max($pad_x2 + $poly_space / 2, $gate1 + $gate + $cut_gate + $cut / 2)}]
+    # Y: GATE TRACKS AND CONTACT ROWS
+    set edge [expr {max([rule contact_spacing], [rule mcon_spacing]) / 2 + $half}]
+    set low_y1 [expr {$edge + $half + $cut_gate}]
+    set low_y2 [expr {$low_y1 + $gate}]
+    set track [expr {($low_y1 + $low_y2) / 2}]
+    set height [expr {2 * ($low_y2 + $cut_gate + $half)}]
+    # inverter contact pads stacked on the centre line
+    set height [expr {max($height, 2 * ($track + $half + $pad_side) + [rule poly_spacing])}]
+    # the pull-down keeps its full width for diff_overhang past its gate
+    set height [expr {max($height, 2 * $low_y2 + [rule diff_overhang] + [rule poly_diff_spacing])}]
+    set height [expr {$height + $height % 2}]
+    dict set f edge $edge
+    dict set f low_y1 $low_y1
+    dict set f low_y2 $low_y2
+    dict set f track $track
+    dict set f high_y1 [expr {$height - $low_y2}]
+    dict set f high_y2 [expr {$height - $low_y1}]
+    dict set f height $height
+    dict set f mid [expr {$height / 2}]
+    dict set f jog_y [expr {$height - $low_y2 - [rule poly_diff_spacing]}]
+
+    # X: LEFT NMOS COLUMN, N-WELL EDGE, PULL-UP COLUMN, CENTRE
+    set wl_x $edge
+    set nd_x1 [expr {$wl_x + $half + [rule polycont_to_diff]}]
+    dict set f wl_x $wl_x
+    dict set f nd_x1 $nd_x1
+    dict set f pd_x2 [expr {$nd_x1 + $pulldown}]
+    dict set f pg_x2 [expr {$nd_x1 + $access}]
+    dict set f n_x [expr {$nd_x1 + $access / 2}]
+    dict set f nwell_x1 [expr {[dict get $f pd_x2] + [rule nwell_to_ndiff]}]
+    set pu_x1 [expr {[dict get $f nwell_x1] + [rule nwell_enclose_pdiff]}]
+    dict set f pu_x1 $pu_x1
+    dict set f pu_x2 [expr {$pu_x1 + $pullup}]
+    dict set f p_x [expr {$pu_x1 + $pullup / 2}]
+    set centre [expr {[dict get $f pu_x2] + [rule polycont_to_pdiff] + $half}]
     dict set f centre $centre
     dict set f width [expr {2 * $centre}]
-    dict set f pdiff_x1 [expr {[dict get $f q_cut_x1] - [rule diff_enclose]}]
-    if {$gate1 - [dict get $f pdiff_x1] < [rule diff_overhang]} {
-        error "bensup: pull-up diffusion overhang under the rule"
-    }
+    dict set f pu_y2 [expr {$height / 2 + $half + [rule diff_enclose_end]}]
 
-    # Y, FROM THE WORDLINE EDGE
-    dict set f wl_y1 [expr {$poly_space / 2}]
-    dict set f wl_y2 [expr {[dict get $f wl_y1] + $cut + 2 * $pad_side}]
-    set band [expr {[dict get $f wl_y2] + $poly_space + $endcap}]
-    dict set f band_y1 $band
-    dict set f access_y2 [expr {$band + $access}]
-    dict set f pd_y2 [expr {$band + $pulldown}]
-    dict set f q_cut_y1 [expr {$band + ($access - $cut) / 2}]
-    dict set f vss_cut_y1 [expr {$band + ($pulldown - $cut) / 2}]
-    dict set f pad1_cut_y1 [expr {[dict get $f pd_y2] + [rule polycont_to_diff]}]
-    dict set f pad2_cut_y1 [expr {[dict get $f pad1_cut_y1] + $cut + [rule li_enclose_end] + [rule li_spacing]}]
-    dict set f pdiff_y1 [expr {[dict get $f pad2_cut_y1] + $cut + [rule polycont_to_pdiff]}]
-    dict set f pdiff_y2 [expr {[dict get $f pdiff_y1] + $pullup}]
-    dict set f qp_cut_y1 [expr {[dict get $f pdiff_y1] + ($pullup - $cut) / 2}]
-    dict set f gate_y1 [expr {$band - $endcap}]
-    dict set f gate_y2 [expr {[dict get $f pdiff_y2] + $endcap}]
-    dict set f height [expr {[dict get $f gate_y2] + $poly_space / 2}]
-    set low [expr {[dict get $f pd_y2] + [rule nwell_to_ndiff]}]
-    set high [expr {[dict get $f pdiff_y1] - [rule nwell_enclose_pdiff]}]
-    if {$low > $high} {
-        error "bensup: no room for the n-well edge between the pull-down and the pull-up"
+    # CHECKS OF WHAT THE SUMS ABOVE DO NOT COVER
+    set li_end [rule li_enclose_end]
+    set pad_end [rule poly_enclose_end]
+    if {(2 * $centre - [dict get $f pu_x2]) - ($centre + $half + $pad_end) < [rule poly_diff_spacing]} {
+        error "bensup: the inverter contact pad is too close to the far pull-up"
     }
-    dict set f nwell_y1 [expr {($low + $high) / 2}]
-    dict set f gate $gate
+    if {($centre - $half - $li_end) - ([dict get $f p_x] + $half + $li_end) < [rule li_spacing]} {
+        error "bensup: the storage node strap is too close to the inverter contact"
+    }
+    if {([dict get $f n_x] - $half - $li_end) - ($wl_x + $half) < [rule li_spacing]} {
+        error "bensup: the storage node strap is too close to the wordline strap"
+    }
     return $f
 }
 
 # Mirror of an x coordinate about the cell's centre line.
 proc bensup::mirror_x {frame x} {
     return [expr {[dict get $frame width] - $x}]
+}
+
+# A box turned by 180 degrees about the cell's centre.
+proc bensup::turn {frame x1 y1 x2 y2} {
+    set width [dict get $frame width]
+    set height [dict get $frame height]
+    return [list [expr {$width - $x2}] [expr {$height - $y2}] [expr {$width - $x1}] [expr {$height - $y1}]]
+}
+
+# Paints a box and its turn, so that the two halves of the cell match.
+proc bensup::paint_pair {frame layer x1 y1 x2 y2} {
+    paint_box $layer $x1 $y1 $x2 $y2
+    paint_box $layer {*}[turn $frame $x1 $y1 $x2 $y2]
 }

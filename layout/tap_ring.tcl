@@ -9,6 +9,7 @@ proc tap_ring_defaults {} {
         bus_w 0.34 \
         min_gap 0.27 \
         strips {} \
+        strip_sides left_right \
         cut_pitch 0.38 \
         end_margin 0.1]
 }
@@ -62,8 +63,12 @@ proc tap_ring_piece {kind horizontal from to across_1 across_2 params {trim_from
             bensup::paint_box $layer $across_1 $a $across_2 $b
         }
     }
-    tap_ring_cuts $contact $horizontal $from $to $mid $pitch $margin
-    tap_ring_cuts mcon $horizontal $from $to $mid $pitch $margin
+    # A trimmed end of metal 1 still encloses the last contact.
+    set enclose [bensup::rule m1_enclose_mcon]
+    set cuts_from [expr {$from + $enclose * $trim_from}]
+    set cuts_to [expr {$to - $enclose * $trim_to}]
+    tap_ring_cuts $contact $horizontal $cuts_from $cuts_to $mid $pitch $margin
+    tap_ring_cuts mcon $horizontal $cuts_from $cuts_to $mid $pitch $margin
     if {$kind eq "p" && $vias} {
         set via [bensup::rule via1]
         set a $from
@@ -85,9 +90,6 @@ proc tap_ring_piece {kind horizontal from to across_1 across_2 params {trim_from
     }
 }
 
-# A substrate ring of P+ tap, with N+ tap in an n-well wherever an n-well strip
-# of the array meets the left or right side. Metal 2 runs all the way round and
-# carries VSS over the N+ pieces, which take VDD on metal 1 from the array.
 # Checks a ring's parameters and returns them in internal units. Nothing is drawn.
 proc tap_ring_check {{params {}}} {
     set p [dict merge [tap_ring_defaults] $params]
@@ -110,6 +112,11 @@ proc tap_ring_check {{params {}}} {
     if {$c1 - $x1 < $gap || $d1 - $y1 < $gap || $x2 - $c2 < $gap || $y2 - $d2 < $gap} {
         error "bensup: the tap ring ([dict get $p inner]) is smaller than what it surrounds ([dict get $p contents]) with [dict get $p min_gap] um clearance"
     }
+    switch -- [dict get $p strip_sides] {
+        left_right { lassign [list $y1 $y2] low high }
+        bottom_top { lassign [list $x1 $x2] low high }
+        default { error "bensup: tap_ring strip_sides must be left_right or bottom_top, not '[dict get $p strip_sides]'" }
+    }
     set strips {}
     foreach strip [dict get $p strips] {
         if {[llength $strip] != 2} {
@@ -118,7 +125,7 @@ proc tap_ring_check {{params {}}} {
         lassign $strip s1 s2
         set s1 [bensup::grid_units $s1 "n-well strip edge"]
         set s2 [bensup::grid_units $s2 "n-well strip edge"]
-        if {$s1 < $y1 || $s2 > $y2 || $s2 - $s1 < [bensup::rule nwell_width]} {
+        if {$s1 < $low || $s2 > $high || $s2 - $s1 < [bensup::rule nwell_width]} {
             error "bensup: n-well strip $strip lies outside the ring or is narrower than the n-well rule"
         }
         lappend strips [list $s1 $s2]
@@ -132,16 +139,40 @@ proc tap_ring_check {{params {}}} {
         set previous $strip
     }
     return [dict create inner $inner contents $contents strips $strips \
-        ring [bensup::grid_units [dict get $p ring_w] ring_w]]
+        ring [bensup::grid_units [dict get $p ring_w] ring_w] sides [dict get $p strip_sides]]
 }
 
 proc tap_ring_strip_gap {} {
     return [expr {2 * [bensup::rule nwell_to_ptap] + [bensup::rule contact] + 2 * [bensup::rule diff_enclose_end]}]
 }
 
+# One side of the ring broken at each n-well strip: P+ between the strips, N+
+# in an n-well across each strip. across_1 and across_2 are the side's edges,
+# well_1 and well_2 how far the n-well reaches across, from the outside to
+# the contents.
+proc tap_ring_broken_side {horizontal from to across_1 across_2 well_1 well_2 strips params} {
+    set well_enclose [bensup::rule nwell_enclose_ntap]
+    set well_gap [bensup::rule nwell_to_ptap]
+    set trim 0
+    foreach strip $strips {
+        lassign $strip s1 s2
+        tap_ring_piece p $horizontal $from [expr {$s1 - $well_gap}] $across_1 $across_2 $params $trim 1
+        set trim 1
+        tap_ring_piece n $horizontal [expr {$s1 + $well_enclose}] [expr {$s2 - $well_enclose}] $across_1 $across_2 $params 0 0
+        if {$horizontal} {
+            bensup::paint_box nwell $s1 $well_1 $s2 $well_2
+        } else {
+            bensup::paint_box nwell $well_1 $s1 $well_2 $s2
+        }
+        set from [expr {$s2 + $well_gap}]
+    }
+    tap_ring_piece p $horizontal $from $to $across_1 $across_2 $params $trim 0
+}
+
 # A substrate ring of P+ tap, with N+ tap in an n-well wherever an n-well strip
-# of the array meets the left or right side. Metal 2 runs all the way round and
-# carries VSS over the N+ pieces, which take VDD on metal 1 from the array.
+# of the array meets the ring: strips along the rows meet the left and right
+# sides, strips along the columns the bottom and top. Metal 2 runs all the way
+# round and carries VSS over the N+ pieces, which take VDD on metal 1 from the array.
 proc tap_ring_draw {{params {}}} {
     set p [dict merge [tap_ring_defaults] $params]
     set checked [tap_ring_check $p]
@@ -149,54 +180,61 @@ proc tap_ring_draw {{params {}}} {
     lassign [dict get $checked contents] c1 d1 c2 d2
     set strips [dict get $checked strips]
     set ring [dict get $checked ring]
+    set columns [expr {[dict get $checked sides] eq "bottom_top"}]
 
     bensup::start_cell [dict get $p name]
     set outer_x1 [expr {$x1 - $ring}]
     set outer_x2 [expr {$x2 + $ring}]
     set outer_y1 [expr {$y1 - $ring}]
     set outer_y2 [expr {$y2 + $ring}]
-
-    # BOTTOM AND TOP
-    tap_ring_piece p 1 $outer_x1 $outer_x2 $outer_y1 $y1 $p 0 0
-    tap_ring_piece p 1 $outer_x1 $outer_x2 $y2 $outer_y2 $p 0 0
-
-    # LEFT AND RIGHT, BROKEN AT EACH N-WELL STRIP
     set well_enclose [bensup::rule nwell_enclose_ntap]
-    set well_gap [bensup::rule nwell_to_ptap]
-    foreach {side_1 side_2 well_1 well_2} [list \
-            $outer_x1 $x1 [expr {$outer_x1 - $well_enclose}] $c1 \
-            $x2 $outer_x2 $c2 [expr {$outer_x2 + $well_enclose}]] {
-        set from $y1
-        set trim 0
-        foreach strip $strips {
-            lassign $strip s1 s2
-            tap_ring_piece p 0 $from [expr {$s1 - $well_gap}] $side_1 $side_2 $p $trim 1
-            set trim 1
-            tap_ring_piece n 0 [expr {$s1 + $well_enclose}] [expr {$s2 - $well_enclose}] $side_1 $side_2 $p 0 0
-            bensup::paint_box nwell $well_1 $s1 $well_2 $s2
-            set from [expr {$s2 + $well_gap}]
-        }
-        tap_ring_piece p 0 $from $y2 $side_1 $side_2 $p $trim 0
+
+    # SIDES WITHOUT STRIPS, WHOLE; SIDES WITH STRIPS, BROKEN AT EACH
+    if {$columns} {
+        tap_ring_piece p 0 $outer_y1 $outer_y2 $outer_x1 $x1 $p 0 0
+        tap_ring_piece p 0 $outer_y1 $outer_y2 $x2 $outer_x2 $p 0 0
+        tap_ring_broken_side 1 $x1 $x2 $outer_y1 $y1 [expr {$outer_y1 - $well_enclose}] $d1 $strips $p
+        tap_ring_broken_side 1 $x1 $x2 $y2 $outer_y2 $d2 [expr {$outer_y2 + $well_enclose}] $strips $p
+    } else {
+        tap_ring_piece p 1 $outer_x1 $outer_x2 $outer_y1 $y1 $p 0 0
+        tap_ring_piece p 1 $outer_x1 $outer_x2 $y2 $outer_y2 $p 0 0
+        tap_ring_broken_side 0 $y1 $y2 $outer_x1 $x1 [expr {$outer_x1 - $well_enclose}] $c1 $strips $p
+        tap_ring_broken_side 0 $y1 $y2 $x2 $outer_x2 $c2 [expr {$outer_x2 + $well_enclose}] $strips $p
     }
 
     # VDD BUSES OUTSIDE THE RING, JOINING THE N+ PIECES OF EACH SIDE
     if {[llength $strips] > 0} {
         set bus [bensup::grid_units [dict get $p bus_w] bus_w]
         set spacing [bensup::rule m1_spacing]
-        set bottom [expr {[lindex $strips 0 0] + $well_enclose}]
-        set top [expr {[lindex $strips end 1] - $well_enclose}]
-        set left_x2 [expr {$outer_x1 - $spacing}]
-        set right_x1 [expr {$outer_x2 + $spacing}]
-        bensup::paint_box metal1 [expr {$left_x2 - $bus}] $bottom $left_x2 $top
-        bensup::paint_box metal1 $right_x1 $bottom [expr {$right_x1 + $bus}] $top
-        foreach strip $strips {
-            lassign $strip s1 s2
-            set a [expr {$s1 + $well_enclose}]
-            set b [expr {$s2 - $well_enclose}]
-            bensup::paint_box metal1 $left_x2 $a $outer_x1 $b
-            bensup::paint_box metal1 $outer_x2 $a $right_x1 $b
+        set first [expr {[lindex $strips 0 0] + $well_enclose}]
+        set last [expr {[lindex $strips end 1] - $well_enclose}]
+        if {$columns} {
+            set low_y2 [expr {$outer_y1 - $spacing}]
+            set high_y1 [expr {$outer_y2 + $spacing}]
+            bensup::paint_box metal1 $first [expr {$low_y2 - $bus}] $last $low_y2
+            bensup::paint_box metal1 $first $high_y1 $last [expr {$high_y1 + $bus}]
+            foreach strip $strips {
+                lassign $strip s1 s2
+                set a [expr {$s1 + $well_enclose}]
+                set b [expr {$s2 - $well_enclose}]
+                bensup::paint_box metal1 $a $low_y2 $b $outer_y1
+                bensup::paint_box metal1 $a $outer_y2 $b $high_y1
+            }
+            bensup::label_on metal1 $first [expr {$low_y2 - $bus}] $last $low_y2 VDD
+        } else {
+            set left_x2 [expr {$outer_x1 - $spacing}]
+            set right_x1 [expr {$outer_x2 + $spacing}]
+            bensup::paint_box metal1 [expr {$left_x2 - $bus}] $first $left_x2 $last
+            bensup::paint_box metal1 $right_x1 $first [expr {$right_x1 + $bus}] $last
+            foreach strip $strips {
+                lassign $strip s1 s2
+                set a [expr {$s1 + $well_enclose}]
+                set b [expr {$s2 - $well_enclose}]
+                bensup::paint_box metal1 $left_x2 $a $outer_x1 $b
+                bensup::paint_box metal1 $outer_x2 $a $right_x1 $b
+            }
+            bensup::label_on metal1 [expr {$left_x2 - $bus}] $first $left_x2 $last VDD
         }
-        bensup::label_on metal1 [expr {$left_x2 - $bus}] $bottom $left_x2 $top VDD
     }
 
     # METAL 2 ALL ROUND

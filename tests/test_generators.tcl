@@ -118,13 +118,36 @@ test strip_too_thin {an n-well strip under the n-well width stops the script} -b
 
 # PROBE GEOMETRY
 
-test probe_strips_merge {upright and flipped rows share one n-well strip} -body {
+test probe_strips_columns {every column is one n-well strip, placed alike whatever the flip} -body {
     set frame [bensup::bitcell_frame [bitcell_defaults]]
-    set height [dict get $frame height]
-    set well [dict get $frame nwell_y1]
-    expr {[bitcell_probe_strips $frame 3] eq [list [list $well [expr {2 * $height - $well}]] \
-        [list [expr {2 * $height + $well}] [expr {3 * $height}]]]}
+    set width [dict get $frame width]
+    set well [dict get $frame nwell_x1]
+    expr {[bitcell_probe_strips $frame 3] eq [list [list $well [expr {$width - $well}]] \
+        [list [expr {$width + $well}] [expr {2 * $width - $well}]] \
+        [list [expr {2 * $width + $well}] [expr {3 * $width - $well}]]]}
 } -result 1
+
+test frame_turn {a box turned twice comes back} -body {
+    set frame [bensup::bitcell_frame [bitcell_defaults]]
+    bensup::turn $frame {*}[bensup::turn $frame 10 20 30 40]
+} -result {10 20 30 40}
+
+test frame_default_size {the default cell is 4.71 by 1.27 um} -body {
+    set frame [bensup::bitcell_frame [bitcell_defaults]]
+    list [expr {[dict get $frame width] * $bensup::unit}] [expr {[dict get $frame height] * $bensup::unit}]
+} -match glob -result {4.71* 1.27*}
+
+test strip_sides_garbled {a ring with an unknown strip side stops the script} -body {
+    draw_fails strip_sides_garbled tap_ring_draw {inner {-1 -1 6 6} contents {0 0 5 5} strip_sides top}
+} -match glob -result {1 0 {*strip_sides must be left_right or bottom_top, not 'top'*}}
+
+test strip_beside_columns {a column strip past the ring's side stops the script} -body {
+    draw_fails strip_beside_columns tap_ring_draw {inner {-1 -1 6 6} contents {0 0 5 5} strips {{4 7}} strip_sides bottom_top}
+} -match glob -result {1 0 {*lies outside the ring*}}
+
+test strips_of_columns_drawn {a ring with column strips is drawn} -body {
+    lrange [draw_fails strips_of_columns_drawn tap_ring_draw {inner {-1 -1 6 6} contents {0 0 5 5} strips {{1 2}} strip_sides bottom_top}] 0 1
+} -result {0 0}
 
 test probe_drawn {the default probe writes every cell} -body {
     set folder [fresh probe_drawn]

@@ -85,17 +85,19 @@ test netlist_missing {a missing netlist stops the bench} -body {
 } -returnCodes error -match glob -result {*no netlist at*}
 
 # LAYOUT, THROUGH THE WHOLE BENCH
-# By hand from bitcell_frame at the default sizes: width 2 x 1.29 = 2.58 um,
-# with the centre line set by the gate pad, 0.965 + 0.17 + 0.05 + 0.21 / 2;
-# height 3.025 um, from the wordline band (0.715 um) up through the 0.64 um
-# pull-down, 0.19 + 0.42 + 0.405 um of gate contacts and the 0.42 um pull-up,
-# then the 0.13 um end cap and half a poly space. Area 7.8045 um2.
+# By hand from bitcell_frame at the default sizes. Width 2 x 2.355 = 4.71 um:
+# the wordline contact 0.18 um in from the edge, 0.085 + 0.19 um to the
+# pull-down's diffusion, 0.64 um of pull-down, 0.34 + 0.18 um across the n-well
+# edge, 0.42 um of pull-up, then 0.235 + 0.085 um to the inverter contact on
+# the centre line. Height 1.27 um, set by the two inverter contact pads on the
+# centre line: 2 x (0.395 + 0.135) + 0.21, where 0.395 um is the lower gate's
+# centre (0.18 + 0.085 + 0.055 + 0.075). Area 5.9817 um2.
 
 test layout_probe {the built probe gives the hand-calculated pitch} -body {
     bench probe [file join $scratch probe gds bitcell_probe.gds] [netlist complete 36 18]
-} -result {0 {column_pitch_um = 2.58
-row_pitch_um = 3.025
-bitcell_area_um2 = 7.8045}}
+} -result {0 {column_pitch_um = 4.71
+row_pitch_um = 1.27
+bitcell_area_um2 = 5.9817}}
 
 test layout_uneven {an uneven column pitch stops the bench} -body {
     bench uneven [file join $scratch uneven bitcell_probe.gds] [netlist complete 36 18]
