@@ -17,8 +17,8 @@ SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
 # part of the VSS coupling.
 GROUND = {"0", "gnd", "untied_substrate"}
 
-# Pairs judged: figure word, line seen from Q, line seen from QB. The cell is
-# mirrored, so Q's own bitline is BL1 and QB's is BLB1.
+# Pairs judged: figure word, line seen from Q, line seen from QB. The schematic
+# puts the access device of Q on BL1 and that of QB on BLB1.
 PAIRS = [
     ("vdd", "VDD", "VDD"),
     ("vss", "VSS", "VSS"),

@@ -48,8 +48,8 @@ Findings of the first review
    * - DR7
      - Widening one pull-up by 2x leaves the fraction of ones at 51 to 54 %, inside the band, because the wider device couples its node to the rising supply.
      - medium
-     - The fault's factor is chosen from a sweep on the extracted tile, at least 5 points out of band. The Q and QB capacitance balance of the extracted cell is reported beside the fraction of ones.
-     - Not built yet: the sweep of 1.25x to 3x on the extracted tile, and the report of extracted Q and QB capacitance.
+     - The fault's factor is chosen from a sweep on the extracted tile, at least 5 points out of band. The extracted cell's coupling of Q and QB to each line that moves at power-up is reported beside the fraction of ones (DR22 replaced the report of total Q and QB capacitance, which missed the bias of the first cell).
+     - The coupling bench on the extracted bitcell_probe, with the project's row coupling_balance (runs/coupling.md). Not built yet: the sweep of 1.25x to 3x on the extracted tile.
    * - DR8
      - Reading Vth after the ramp gives the two pull-ups of a latched, mismatch-free cell 54 mV apart from bias alone, so the model leans towards the opposite of the simulated state.
      - medium
@@ -63,8 +63,8 @@ Findings of the first review
    * - DR10
      - Tap reach does not cross a well, so a well strip of 16 cells and two dummies is tapped only at its ends, and a P+ ring puts no N+ tap in any n-well (nwell.4, LU.3).
      - medium
-     - The tap ring has an N+ tap in an n-well extension wherever an n-well strip meets it, joined to VDD by a metal 1 bus outside the ring. In our cell the strips run along the rows with a pitch p of 2.58 um, so 9p + g is about 23.8 um and the 16x16 array needs strap columns. The tap-ring fault is aimed at the DRC of bitcell_probe.
-     - Magic full rules and KLayout DRC of bitcell_probe in signoff run, and the tap_ring_removed fault, which must fail that DRC. Not built yet: the tiler with its strap columns and its test at pitches either side of (15 - g)/9.
+     - The tap ring has an N+ tap in an n-well extension wherever an n-well strip meets it, joined to VDD by a metal 1 bus outside the ring. In the point-symmetric cell (DR22) the strips run up the columns with a pitch p of 1.27 um, so 9p + g is about 12 um and the ring alone reaches the middle of a 16x16 array with dummies. The tap-ring fault is aimed at the DRC of bitcell_probe.
+     - Magic full rules and KLayout DRC of bitcell_probe in signoff run, and the tap_ring_removed fault, which must fail that DRC. Not built yet: the tiler with its reach check and its test at pitches either side of (15 - g)/9.
 
 Cases of the second review
 --------------------------
@@ -150,3 +150,23 @@ The plan gave the array its own supply switch, clamp and clear after cases 1 and
      - high
      - An array ramp study on the extracted 16x16 core sweeps linear VDDA ramps from 200 ns to 5 us at the four supply and temperature points, counts the marginal cells apart from the FHD, and sets the window of t_ramp and the step settings. The switch is sized to stay in that window.
      - Not built yet: the ramp study report in runs/ and the supply bench row array_ramp.
+
+Later findings
+--------------
+
+Findings raised after design work started, each with its failing case on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR22
+     - bitcell_probe drawn 17x17 and extracted with C only powered up 177 to 185 ones of 289 (61 to 64 %) at tt, 27 C with a 1 us ramp, against 144 and 154 for the schematic. Q coupled 0.040 fF more to VDD than QB and QB 0.031 fF more to VSS, while the totals differed by 0.8 %. With a 200 ns ramp at -40 C two dies gave 71 % ones.
+     - high
+     - The bitcell is redrawn point-symmetric, so every pair of couplings is equal by construction. The coupling of each line is reported, and total capacitance no longer is.
+     - The coupling bench and the row coupling_balance on the extracted bitcell_probe (runs/coupling.md), and the 17x17 start-up study before and after the redraw, with the schematic plus the measured differences as the second simulation (runs/probe17_startup.md).

@@ -11,11 +11,12 @@ Built so far:
 | part | view | signed off |
 | --- | --- | --- |
 | cross_coupled_pair | schematic, Magic Tcl generator | inside bitcell_probe |
-| bitcell | mirrored 6T, schematic, Magic Tcl generator | inside bitcell_probe |
-| tap_ring | P+ ring with N+ taps where each n-well strip meets it, Magic Tcl generator | inside bitcell_probe |
+| bitcell | point-symmetric 6T, 4.71 x 1.27 um, schematic, Magic Tcl generator | inside bitcell_probe |
+| tap_ring | P+ ring with N+ taps where each n-well strip meets it (strips along rows or columns), Magic Tcl generator | inside bitcell_probe |
 | bitcell_probe | 3x3 bitcells in their tap ring, centre cell's Q and QB as ports | drc, lvs, pex |
-| snm bench | read butterfly of two extracted bitcell_probe copies, largest square by `benches/snm_square.py` | read_snm met: 258 mV mean minus 3 sigma at ss, 1.4 V, -40 C (at least 40 mV) |
-| geometry bench | bitcell pitch read from the probe's GDS in Magic | bitcell_area printed, 7.80 um2 against the 6 um2 stretch |
+| snm bench | read butterfly of two extracted bitcell_probe copies, largest square by `benches/snm_square.py` | read_snm met: 247 mV mean minus 3 sigma at ss, 1.4 V, -40 C (at least 40 mV) |
+| geometry bench | bitcell pitch read from the probe's GDS in Magic | bitcell_area met: 5.98 um2 against the 6 um2 stretch |
+| coupling bench | the centre cell's coupling of Q and QB to each line, by `benches/coupling.py` on the extracted probe | the project's row coupling_balance met: every pair equal (at most 0.005 fF apart) |
 | latch_pair | common-centroid cross-quad of the amplifier's NMOS and PMOS pairs with end dummies and guard rings, schematic, Magic Tcl generator | drc, lvs, pex |
 | sense_amp | latch-type amplifier with input isolation on latch_pair, SAE-gated set-reset output latch, schematic, Magic Tcl generator | drc, lvs, pex |
 | offset bench | 161 comparisons in one transient, 1 mV apart within 50 mV of zero, one input at VDD, flip found by `benches/offset_flip.py` | sa_offset_sigma met: 5.00 mV worst against 20 mV; sa_offset_3sigma met: -13.3 to 18.3 mV against 60 mV; sa_offset_sigma_typical met: 4.89 mV; the sa_asymmetric fault (A fingers 1 um against 2 um) fails sa_offset_3sigma at every point (signoff run of 2026-12-24, sense amplifier report in runs/) |
@@ -31,7 +32,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 and the sky130A kit unde
 | command | does |
 | --- | --- |
 | `make signoff` | the main job: builds every layout from its generator into `build/`, then runs `signoff run signoff/bensup.toml` |
-| `make test` | the tests: the generator, tool, geometry bench, model, square finder and offset flip tests, then `make signoff` |
+| `make test` | the tests: the generator, tool, geometry bench, model, square finder, offset flip and coupling tests, then `make signoff` |
 | `make model-params` | refits the model's device table `model/device_params.csv` from ngspice sweeps |
 | `make sensitivity` | the model's sensitivity study, written to `runs/sensitivity.csv` and `runs/critical_points.csv` |
 
