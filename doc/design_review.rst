@@ -169,4 +169,4 @@ Findings raised after design work started, each with its failing case on the ext
      - bitcell_probe drawn 17x17 and extracted with C only powered up 177 to 185 ones of 289 (61 to 64 %) at tt, 27 C with a 1 us ramp, against 144 and 154 for the schematic. Q coupled 0.040 fF more to VDD than QB and QB 0.031 fF more to VSS, while the totals differed by 0.8 %. With a 200 ns ramp at -40 C two dies gave 71 % ones.
      - high
      - The bitcell is redrawn point-symmetric, so every pair of couplings is equal by construction. The coupling of each line is reported, and total capacitance no longer is.
-     - The coupling bench and the row coupling_balance on the extracted bitcell_probe (runs/coupling.md), and the 17x17 start-up study before and after the redraw, with the schematic plus the measured differences as the second simulation (runs/probe17_startup.md).
+     - The coupling bench and the row coupling_balance on the extracted bitcell_probe (runs/coupling.md), and the 17x17 start-up study before and after the redraw, with the schematic plus the measured differences as the second simulation (runs/probe17_startup.md). Eight extracted dies of the redrawn cell gave 51.1 % ones at 1 us, 27 C and at 200 ns, -40 C, against 61.7 and 70.8 % for the first cell. Vertically adjacent cells of the redrawn cell power up alike 3 to 7 points more often than chance, because the pull-down gates of mirrored rows face each other (listed in runs/coupling.md).
