@@ -8,7 +8,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl)
 CELLS = bitcell_probe latch_pair sense_amp
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts signoff test unit model-params sensitivity clean
+.PHONY: all layouts python-packages signoff test unit model-params sensitivity clean
 
 all: layouts
 
@@ -18,10 +18,15 @@ $(GDS) &: $(LAYOUT_SOURCES)
 	@mkdir -p build
 	BUILD_DIR=build $(MAGIC) layout/build.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 
-signoff: all
+# The model, the post scripts and the tests import these; pip leaves what is
+# already at the pinned version alone.
+python-packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+signoff: all python-packages
 	signoff run signoff/bensup.toml
 
-unit:
+unit: python-packages
 	@mkdir -p build
 	$(MAGIC) tests/test_generators.tcl > build/test_generators.log 2>&1 || (cat build/test_generators.log; exit 1)
 	@grep "^test_generators:" build/test_generators.log
@@ -29,7 +34,7 @@ unit:
 	@grep "^test_kit_header:" build/test_kit_header.log
 	tclsh tests/test_geometry.tcl > build/test_geometry.log 2>&1 || (cat build/test_geometry.log; exit 1)
 	@grep "^test_geometry:" build/test_geometry.log
-	$(PYTEST) tests/model tests/benches
+	$(PYTEST) tests/model tests/benches tests/tools
 
 # The device table is generated; a failed fit leaves the committed one alone.
 model-params:

@@ -19,7 +19,7 @@ Findings of the first review
      - With the pull-downs shrunk to the access width (cell ratio 1), read SNM at ss, 1.4 V is still about 171 mV mean minus 3 sigma at 125 C against the 40 mV floor, so the pull-down fault passes read_snm.
      - high
      - The cell is not weakened and no bar is invented. The fault patch is built as planned. If the extracted run confirms that read_snm still holds, the fault stays pending as a listed miss with its figure, and the datasheet states that the floor does not guard the cell ratio on SKY130.
-     - The snm bench on the extracted bitcell_probe and the pulldown_shrunk fault (read SNM run in runs/). With the fault, read_snm is 203 mV at 125 C and 209 mV at -40 C mean minus 3 sigma, so the fault is not caught and stays pending with these figures.
+     - The snm bench on the extracted bitcell_probe and the pulldown_shrunk fault (read SNM run in runs/). With the fault, read_snm of the point-symmetric cell is 180 mV at 125 C and 184 mV at -40 C mean minus 3 sigma (the first cell gave 203 and 209 mV), so the fault is not caught and stays pending with these figures.
    * - DR2
      - trnoise sized at 1.8 V needs a 30 to 60 ps step, which makes one start-up ramp of the tile take about 1,000 s.
      - high
@@ -165,6 +165,16 @@ Findings raised after design work started, each with its failing case on the ext
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - DR18
+     - The offset staircase of 161 comparisons in one transient took about 6 s a run alone and 10.4 s a run inside CI. A clean-clone CI of 6b61f48 ran 280 offset samples in the spec stage and 240 in the sa_asymmetric fault: 95 of its 104 core-minutes of runs were offset runs.
+     - high
+     - Each sample's flip is found by a search from a clean start (benches/offset.sp): two ends at -+200 mV, 10 halvings to a 0.39 mV bracket and six checks at the flip -+1, 5 and 20 mV, one 4.6 ns transient per decision with the inputs set by alter on DC sources. Ends that read alike or reversed, mixed checks, a result at the edge of the range and an undecided read fail the run. The staircase stays as the second simulation, on no row.
+     - runs/ci_budget.md (the same CI before and after, and both benches timed alone back to back), the search against the staircase on 8 extracted samples at sf and at ff high-RC, 1.62 V, -40 C (runs/sense_amp.md), the imposed-offset test of both benches and the tests of the search's post script.
+   * - DR21
+     - The staircase held SAE low for 1.6 ns between comparisons and always approached the flip from the 0 side. On the extracted sense_amp at 1.62 V, -40 C it read 2.1 to 4.4 mV above the search on 6 samples at sf and 1.5 to 3.4 mV above at ss; with a 12 ns period it read within 0.6 mV of the search.
+     - high
+     - The offset is taken from a clean start. The staircase's period is 12 ns. A history bench, on no row, decides after a full opposite decision: with 1.6 ns of SAE low the flip follows the last decision by up to 3.1 mV at ss, 1.62 V, -40 C, and a decision 2 mV from the flip reads wrong; with 5 ns the shift is at most 0.35 mV at every locked corner and supply-temperature point and does not depend on the last decision. The read cycle takes at least 5 ns of SAE low.
+     - The history bench at tt, ss and ff, each at 1.62 and 1.98 V, -40 and 125 C and at its own point, and at sf, 1.62 V, -40 C (runs/sense_amp.md), with the tests of its post script. Not built yet: the tile's read cycle that uses the 5 ns.
    * - DR22
      - bitcell_probe drawn 17x17 and extracted with C only powered up 177 to 185 ones of 289 (61 to 64 %) at tt, 27 C with a 1 us ramp, against 144 and 154 for the schematic. Q coupled 0.040 fF more to VDD than QB and QB 0.031 fF more to VSS, while the totals differed by 0.8 %. With a 200 ns ramp at -40 C two dies gave 71 % ones.
      - high

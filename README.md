@@ -27,16 +27,16 @@ Everything not built or not met yet is a row of `signoff/pending`, which CI prin
 
 ## Set-up
 
-The tools are Magic, Netgen, KLayout, ngspice, Python 3 and the sky130A kit under `$PDK_ROOT`, plus the sign-off command `signoff`, which this project needs and does not provide. The model and its tests use numpy, scipy and pytest at the versions in `requirements.txt`, which `.ci/run` installs from PyPI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A kit under `$PDK_ROOT`, plus the sign-off command `signoff`, which this project needs and does not provide. The model, the post scripts and the tests use numpy, scipy and pytest at the versions in `requirements.txt`. `make signoff` and `make test` install them from PyPI first, so the two commands below are the whole set-up. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | command | does |
 | --- | --- |
-| `make signoff` | the main job: builds every layout from its generator into `build/`, then runs `signoff run signoff/bensup.toml` |
-| `make test` | the tests: the generator, tool, geometry bench, model, square finder, offset flip and coupling tests, then `make signoff` |
+| `make signoff` | the main job: installs `requirements.txt`, builds every layout from its generator into `build/`, then runs `signoff run signoff/bensup.toml` |
+| `make test` | the tests: installs `requirements.txt`, runs the generator, tool, geometry bench, model, square finder, offset search, staircase, history, coupling and CI budget tests, then `make signoff` |
 | `make model-params` | refits the model's device table `model/device_params.csv` from ngspice sweeps |
 | `make sensitivity` | the model's sensitivity study, written to `runs/sensitivity.csv` and `runs/critical_points.csv` |
 
-`.ci/run` checks that the tools are present, installs the Python packages, runs `make test` with an empty HOME and prints `signoff/pending`.
+`.ci/run` checks that the tools are present, runs `make test` with an empty HOME and prints `signoff/pending`. `signoff/crossings.toml` adds the crossing corners (ss and ff with the other extreme of R and C, fs, sf) to the same benches for runs by hand; CI never runs it.
 
 ## Layout
 
@@ -44,7 +44,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 and the sky130A kit unde
 | --- | --- |
 | cells/ | SPICE schematics, written by hand |
 | layout/ | Magic Tcl generators, one file per cell, shared rules and helpers in `common.tcl`, `build.tcl` run by `make` |
-| tools/ | helpers: `kit_header.tcl` writes the kit's model include list for our own decks |
+| tools/ | helpers: `kit_header.tcl` writes the kit's model include list for our own decks; `ci_budget.sh` and `retime.sh` count and time the runs of a signoff run |
 | model/ | the PUF static noise margin model, its ngspice decks, the fit and the generated device table |
 | benches/ | ngspice decks and their post scripts, the geometry bench (Magic Tcl); `benches/study/` holds decks of studies outside sign-off |
 | signoff/ | `bensup.toml`, the locked `bensup.limits.toml`, `pending` |
