@@ -166,12 +166,12 @@ Findings raised after design work started, each with its failing case on the ext
      - Fix, or reason for none
      - Covered by
    * - DR18
-     - The offset staircase of 161 comparisons in one transient took about 6 s a run alone and 10.4 s a run inside CI. A clean-clone CI of 6b61f48 ran 280 offset samples in the spec stage and 240 in the sa_asymmetric fault: 95 of its 104 core-minutes of runs were offset runs.
+     - The offset staircase of 161 comparisons in one transient took a median of 9.1 s of CPU a run alone and 10.4 s of wall time a run inside CI. A clean-clone CI of 6b61f48 ran 280 offset samples in the spec stage and 240 in the sa_asymmetric fault, 94.5 of the 103.2 minutes of all its simulation runs, and took 31.0 min.
      - high
      - Each sample's flip is found by a search from a clean start (benches/offset.sp): two ends at -+200 mV, 10 halvings to a 0.39 mV bracket and six checks at the flip -+1, 5 and 20 mV, one 4.6 ns transient per decision with the inputs set by alter on DC sources. Ends that read alike or reversed, mixed checks, a result at the edge of the range and an undecided read fail the run. The staircase stays as the second simulation, on no row.
-     - runs/ci_budget.md (the same CI before and after, and both benches timed alone back to back), the search against the staircase on 8 extracted samples at sf and at ff high-RC, 1.62 V, -40 C (runs/sense_amp.md), the imposed-offset test of both benches and the tests of the search's post script.
+     - runs/ci_budget.md: a search run takes 2.26 s of CPU against 9.06 s for the staircase, timed alone back to back (25 %), the offset runs of the spec stage and the fault 23.6 run-minutes against 94.5, and the clean-clone CI of cf39a09 10.4 min. Also the search against the staircase on 8 extracted samples at sf and at ff high-RC, 1.62 V, -40 C (runs/sense_amp.md), the imposed-offset test of both benches and the tests of the search's post script.
    * - DR21
-     - The staircase held SAE low for 1.6 ns between comparisons and always approached the flip from the 0 side. On the extracted sense_amp at 1.62 V, -40 C it read 2.1 to 4.4 mV above the search on 6 samples at sf and 1.5 to 3.4 mV above at ss; with a 12 ns period it read within 0.6 mV of the search.
+     - The staircase held SAE low for 1.6 ns between comparisons and always approached the flip from the 0 side. On the extracted sense_amp at 1.62 V, -40 C it read 2.1 to 4.4 mV above the search on 6 samples at sf and 1.5 to 3.4 mV above at ss; with a 12 ns period it read within 0.8 mV of the search.
      - high
      - The offset is taken from a clean start. The staircase's period is 12 ns. A history bench, on no row, decides after a full opposite decision: with 1.6 ns of SAE low the flip follows the last decision by up to 3.1 mV at ss, 1.62 V, -40 C, and a decision 2 mV from the flip reads wrong; with 5 ns the shift is at most 0.35 mV at every locked corner and supply-temperature point and does not depend on the last decision. The read cycle takes at least 5 ns of SAE low.
      - The history bench at tt, ss and ff, each at 1.62 and 1.98 V, -40 and 125 C and at its own point, and at sf, 1.62 V, -40 C (runs/sense_amp.md), with the tests of its post script. Not built yet: the tile's read cycle that uses the 5 ns.

@@ -19,7 +19,9 @@ Built so far:
 | coupling bench | the centre cell's coupling of Q and QB to each line, by `benches/coupling.py` on the extracted probe | the project's row coupling_balance met: every pair equal (at most 0.005 fF apart) |
 | latch_pair | common-centroid cross-quad of the amplifier's NMOS and PMOS pairs with end dummies and guard rings, schematic, Magic Tcl generator | drc, lvs, pex |
 | sense_amp | latch-type amplifier with input isolation on latch_pair, SAE-gated set-reset output latch, schematic, Magic Tcl generator | drc, lvs, pex |
-| offset bench | 161 comparisons in one transient, 1 mV apart within 50 mV of zero, one input at VDD, flip found by `benches/offset_flip.py` | sa_offset_sigma met: 5.00 mV worst against 20 mV; sa_offset_3sigma met: -13.3 to 18.3 mV against 60 mV; sa_offset_sigma_typical met: 4.89 mV; the sa_asymmetric fault (A fingers 1 um against 2 um) fails sa_offset_3sigma at every point (signoff run of 2026-12-24, sense amplifier report in runs/) |
+| offset bench | search from a clean start, one 4.6 ns transient per decision: ends at -+200 mV, 10 halvings, checks at the flip -+1, 5 and 20 mV, one input at VDD; log checked by `benches/offset_search.py` | sa_offset_sigma met: 4.93 mV worst against 20 mV; sa_offset_3sigma met: -13.2 to 17.5 mV against 60 mV; sa_offset_sigma_typical met: 4.88 mV; the sa_asymmetric fault (A fingers 1 um against 2 um) fails sa_offset_3sigma at every point (clean-clone CI of cf39a09, sense amplifier report in runs/) |
+| offset staircase | 161 comparisons in one transient at a 12 ns period, the search's second simulation, on no row | agrees with the search within 0.82 mV on 8 samples at sf and at ff high-RC, 1.62 V, -40 C (same report) |
+| history bench | shift of the flip after a full opposite decision, at 1.6 and 5 ns of SAE low, on no row | up to 3.4 mV at 1.6 ns (ss, 1.62 V, -40 C), at most 0.35 mV at 5 ns at every locked corner and supply-temperature point; the read cycle takes 5 ns (same report) |
 | decision bench | DOUT delay for a 20 mV input, on no row | 1.11 ns rising, 1.21 ns falling at ss, 1.4 V, 125 C, extracted (signoff sim, same report) |
 | PUF static noise margin model | `model/psnm.py` with its device table fitted at tt, ss and ff | not a signoff item, checked by its own tests |
 
