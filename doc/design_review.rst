@@ -170,6 +170,16 @@ Findings raised after design work started, each with its failing case on the ext
      - high
      - Each sample's flip is found by a search from a clean start (benches/offset.sp): two ends at -+200 mV, 10 halvings to a 0.39 mV bracket and six checks at the flip -+1, 5 and 20 mV, one 4.6 ns transient per decision with the inputs set by alter on DC sources. Ends that read alike or reversed, mixed checks, a result at the edge of the range and an undecided read fail the run. The staircase stays as the second simulation, on no row.
      - runs/ci_budget.md: a search run takes 2.26 s of CPU against 9.06 s for the staircase, timed alone back to back (25 %), the offset runs of the spec stage and the fault 23.6 run-minutes against 94.5, and the clean-clone CI of cf39a09 10.4 min. Also the search against the staircase on 8 extracted samples at sf and at ff high-RC, 1.62 V, -40 C (runs/sense_amp.md), the imposed-offset test of both benches and the tests of the search's post script.
+   * - DR19
+     - At 1.4 V, -40 C the trapezoidal ramp of the snm bench rang on the steep part of the butterfly, the curve turned back and the square finder refused it: 59 of 60 samples of the point-symmetric cell at fs.
+     - medium
+     - The snm bench integrates by the gear method and holds the forced node at 0 V for 1 us before the saved ramp, because gear alone still left wiggles of 0.1 mV at the first steps that turned 3 of 60 fs curves back. Every sample at every locked corner and crossing now gives a figure, and read_snm at ss moved by less than 0.003 mV.
+     - runs/crossings.md (600 runs of 60 samples at ss, ff, fs and sf and the two R and C crossings, -40 and 125 C), the ramp against the dc sweep on 4 samples each at ss, ff and fs, 1.4 V, -40 C, within 0.23 mV (runs/read_snm.md), and the trapezoidal butterfly of fs sample 3 as a case that the finder must refuse beside the gear butterfly of the same sample that gives a figure (tests/benches/test_snm_square.py).
+   * - DR20
+     - bitcell_probe drawn 17x17 and extracted with R and C took 447 s for one 1.3 us ramp at 1 ns steps, against 41 s with C only and 26 s as a schematic.
+     - high
+     - The array core and the tile are extracted with C only, and every start-up, dies, ramp-study and window figure comes from that netlist. bitcell_probe, latch_pair and sense_amp keep R and C. R and C of the tile are simulated again in a second configuration outside CI.
+     - Not built yet: the array ramp study, with one die at 1 us and at the fastest cold ramp on C only against R and C without noise, and the tile's R and C comparison (two dies at enrollment and at the worst restart point, the pattern test and the bitline bench). The 17x17 study of runs/probe17_startup.md used C only (signoff/probe17.toml).
    * - DR21
      - The staircase held SAE low for 1.6 ns between comparisons and always approached the flip from the 0 side. On the extracted sense_amp at 1.62 V, -40 C it read 2.1 to 4.4 mV above the search on 6 samples at sf and 1.5 to 3.4 mV above at ss; with a 12 ns period it read within 0.8 mV of the search.
      - high

@@ -12,6 +12,11 @@ from snm_square import SnmError
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "benches" / "snm_square.py"
 SIMULATED = ROOT / "tests" / "cases" / "snm_butterfly_ss_m40.txt"
+# Point-symmetric bitcell_probe at fs, 1.4 V, -40 C, sample 3, from the snm bench
+# by `signoff sim signoff/crossings.toml snm`: the trapezoidal ramp of 2269750,
+# and the gear ramp with its 1 us hold
+TRAPEZOIDAL = ROOT / "tests" / "cases" / "snm_butterfly_fs_m40_trapezoidal.txt"
+GEAR = ROOT / "tests" / "cases" / "snm_butterfly_fs_m40_gear.txt"
 
 
 def falling(sweep, start, end, vdd=1.0):
@@ -122,6 +127,25 @@ def test_brute_force_agrees_on_simulated_butterfly():
     for one, other in zip(rotated, brute):
         assert one == pytest.approx(other, abs=0.5e-3)
     assert 0.2 < min(rotated) < 0.5
+
+
+# RINGING OF THE TRAPEZOIDAL RAMP
+
+def test_trapezoidal_ringing_is_refused():
+    sweep, qb_a, q_b = snm_square.read_butterfly(str(TRAPEZOIDAL), 1.4)
+    with pytest.raises(SnmError, match="turns back"):
+        snm_square.eyes(sweep, qb_a, q_b)
+
+
+def test_gear_butterfly_of_the_same_sample_gives_a_figure(tmp_path):
+    (tmp_path / "butterfly.txt").write_bytes(GEAR.read_bytes())
+    code, figures, error = run_script(tmp_path, vdd="1.4")
+    assert code == 0, error
+    assert figures["snm_q_low_mv"] == pytest.approx(445.773, abs=0.01)
+    assert figures["read_snm_mv"] == pytest.approx(359.414, abs=0.01)
+    sweep, qb_a, q_b = snm_square.read_butterfly(str(GEAR), 1.4)
+    brute = snm_square.brute_force_eyes(sweep, qb_a, q_b)
+    assert min(brute) * 1e3 == pytest.approx(359.414, abs=0.5)
 
 
 # MISSING AND GARBLED INPUT

@@ -14,7 +14,8 @@ Built so far:
 | bitcell | point-symmetric 6T, 4.71 x 1.27 um, schematic, Magic Tcl generator | inside bitcell_probe |
 | tap_ring | P+ ring with N+ taps where each n-well strip meets it (strips along rows or columns), Magic Tcl generator | inside bitcell_probe |
 | bitcell_probe | 3x3 bitcells in their tap ring, centre cell's Q and QB as ports | drc, lvs, pex |
-| snm bench | read butterfly of two extracted bitcell_probe copies, largest square by `benches/snm_square.py` | read_snm met: 247 mV mean minus 3 sigma at ss, 1.4 V, -40 C (at least 40 mV) |
+| snm bench | read butterfly of two extracted bitcell_probe copies, a gear ramp, largest square by `benches/snm_square.py` | read_snm met: 247 mV mean minus 3 sigma at ss, 1.4 V, -40 C (at least 40 mV) |
+| crossings | snm and offset at ss with low and ff with high R and C, fs and sf, -40 and 125 C, by `signoff sim signoff/crossings.toml` outside CI | both rows met at every crossing: read SNM 146 mV worst (sf, 125 C), offset sigma 4.99 mV worst (crossings report in runs/) |
 | geometry bench | bitcell pitch read from the probe's GDS in Magic | bitcell_area met: 5.98 um2 against the 6 um2 stretch |
 | coupling bench | the centre cell's coupling of Q and QB to each line, by `benches/coupling.py` on the extracted probe | the project's row coupling_balance met: every pair equal (at most 0.005 fF apart) |
 | latch_pair | common-centroid cross-quad of the amplifier's NMOS and PMOS pairs with end dummies and guard rings, schematic, Magic Tcl generator | drc, lvs, pex |
