@@ -4,8 +4,8 @@ PYTHON ?= python3
 PYTEST = $(PYTHON) -m pytest -q -p no:cacheprovider
 export OMP_NUM_THREADS = 1
 
-LAYOUT_SOURCES = $(wildcard layout/*.tcl)
-CELLS = bitcell_probe latch_pair sense_amp
+LAYOUT_SOURCES = $(wildcard layout/*.tcl) tools/tile.tcl
+CELLS = bitcell_probe array_core latch_pair sense_amp
 GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all layouts python-packages signoff test unit model-params sensitivity clean
@@ -30,6 +30,10 @@ unit: python-packages
 	@mkdir -p build
 	$(MAGIC) tests/test_generators.tcl > build/test_generators.log 2>&1 || (cat build/test_generators.log; exit 1)
 	@grep "^test_generators:" build/test_generators.log
+	$(MAGIC) tests/test_edge_dummy.tcl > build/test_edge_dummy.log 2>&1 || (cat build/test_edge_dummy.log; exit 1)
+	@grep "^test_edge_dummy:" build/test_edge_dummy.log
+	$(MAGIC) tests/test_tile.tcl > build/test_tile.log 2>&1 || (cat build/test_tile.log; exit 1)
+	@grep "^test_tile:" build/test_tile.log
 	tclsh tests/test_kit_header.tcl > build/test_kit_header.log 2>&1 || (cat build/test_kit_header.log; exit 1)
 	@grep "^test_kit_header:" build/test_kit_header.log
 	tclsh tests/test_geometry.tcl > build/test_geometry.log 2>&1 || (cat build/test_geometry.log; exit 1)

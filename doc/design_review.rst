@@ -49,7 +49,7 @@ Findings of the first review
      - Widening one pull-up by 2x leaves the fraction of ones at 51 to 54 %, inside the band, because the wider device couples its node to the rising supply.
      - medium
      - The fault's factor is chosen from a sweep on the extracted tile, at least 5 points out of band. The extracted cell's coupling of Q and QB to each line that moves at power-up is reported beside the fraction of ones (DR22 replaced the report of total Q and QB capacitance, which missed the bias of the first cell).
-     - The coupling bench on the extracted bitcell_probe, with the project's row coupling_balance (runs/coupling.md). Not built yet: the sweep of 1.25x to 3x on the extracted tile.
+     - The coupling bench on the extracted bitcell_probe, with the project's row coupling_balance (runs/coupling.md), and the array_caps report of Q and QB capacitance of a centre and a corner cell of the extracted 16x16 array core: 0.611 fF each at the centre, 0.40 and 0.46 % more at the corner (runs/array_core.md). Not built yet: the sweep of 1.25x to 3x on the extracted tile.
    * - DR8
      - Reading Vth after the ramp gives the two pull-ups of a latched, mismatch-free cell 54 mV apart from bias alone, so the model leans towards the opposite of the simulated state.
      - medium
@@ -64,7 +64,7 @@ Findings of the first review
      - Tap reach does not cross a well, so a well strip of 16 cells and two dummies is tapped only at its ends, and a P+ ring puts no N+ tap in any n-well (nwell.4, LU.3).
      - medium
      - The tap ring has an N+ tap in an n-well extension wherever an n-well strip meets it, joined to VDD by a metal 1 bus outside the ring. In the point-symmetric cell (DR22) the strips run up the columns with a pitch p of 1.27 um, so 9p + g is about 12 um and the ring alone reaches the middle of a 16x16 array with dummies. The tap-ring fault is aimed at the DRC of bitcell_probe.
-     - Magic full rules and KLayout DRC of bitcell_probe in signoff run, and the tap_ring_removed fault, which must fail that DRC. Not built yet: the tiler with its reach check and its test at pitches either side of (15 - g)/9.
+     - Magic full rules and KLayout DRC of bitcell_probe and of the 16x16 array core in signoff run, and the tap_ring_removed fault, which must fail that DRC. The tiler's reach check with its tests at pitches of 1.588 and 1.590 um, either side of (15 - g)/9, and a 24-row strip that fails LU.2 and LU.3 without the strap row that the tiler plans and is clean with it (tests/test_tile.tcl, runs/array_core.md).
 
 Cases of the second review
 --------------------------

@@ -4,11 +4,20 @@ proc bitcell_defaults {} {
     return [cross_coupled_pair_defaults]
 }
 
-# Point-symmetric 6T cell: bitlines, VDD and VSS run up the cell on metal 2, the
-# wordline across its middle on metal 1, and the n-well up its centre. Every
-# shape stays inside the cell's box, so that mirrored neighbours abut.
 proc bitcell_draw {{params {}}} {
     set p [dict merge [bitcell_defaults] $params]
+    return [bitcell_cell_draw bitcell wordline $p]
+}
+
+# Point-symmetric 6T cell: bitlines, VDD and VSS run up the cell on metal 2, the
+# wordline across its middle on metal 1, and the n-well up its centre. Every
+# shape stays inside the cell's box, so that mirrored neighbours abut. The
+# access gates go to the wordline, or with gates set to vss to the VSS strip
+# along the cell edge (the edge dummy).
+proc bitcell_cell_draw {name gates p} {
+    if {$gates ni {wordline vss}} {
+        error "bensup: access gates must go to wordline or vss, not '$gates'"
+    }
     set f [cross_coupled_pair_draw $p]
     bensup::save_cell cross_coupled_pair [dict get $p outdir]
     dict with f {}
@@ -21,7 +30,7 @@ proc bitcell_draw {{params {}}} {
     set via_end [bensup::rule m1_enclose_via1_end]
     set upper [expr {$height - $track}]
 
-    bensup::start_cell bitcell
+    bensup::start_cell $name
     box values 0 0 0 0
     getcell cross_coupled_pair child 0 0 parent 0 0
     identify pair
@@ -30,14 +39,19 @@ proc bitcell_draw {{params {}}} {
     # ACCESS DIFFUSION
     bensup::paint_pair $f ndiff $nd_x1 $jog_y $pg_x2 $height
 
-    # WORDLINE: ACCESS GATE, CONTACT NEXT TO THE CELL EDGE, STRAP DOWN TO METAL 1
+    # ACCESS GATE, CONTACT NEXT TO THE CELL EDGE, STRAP DOWN TO METAL 1
+    # A tied-off gate's strap runs on down to the supply contact row and lands
+    # on the VSS strip there, so the wordline crosses the cell unconnected.
+    set strap_y [expr {$gates eq "wordline" ? $mid : $edge}]
     bensup::paint_pair $f poly 0 $high_y1 [expr {$pg_x2 + [bensup::rule poly_endcap]}] $high_y2
     bensup::paint_pair $f poly 0 [expr {$upper - $half - [bensup::rule poly_enclose_end]}] \
         [expr {$wl_x + $half + [bensup::rule poly_enclose]}] [expr {$upper + $half + [bensup::rule poly_enclose_end]}]
     bensup::paint_pair $f polycont [expr {$wl_x - $half}] [expr {$upper - $half}] [expr {$wl_x + $half}] [expr {$upper + $half}]
-    bensup::paint_pair $f locali [expr {$wl_x - $half}] [expr {$mid - $half}] \
+    bensup::paint_pair $f locali [expr {$wl_x - $half}] [expr {$strap_y - $half}] \
         [expr {$wl_x + $half}] [expr {$upper + $half + $li_end}]
-    bensup::paint_pair $f mcon [expr {$wl_x - $half}] [expr {$mid - $half}] [expr {$wl_x + $half}] [expr {$mid + $half}]
+    bensup::paint_pair $f mcon [expr {$wl_x - $half}] [expr {$strap_y - $half}] [expr {$wl_x + $half}] [expr {$strap_y + $half}]
+
+    # WORDLINE
     set wl_y1 [expr {$mid - $half - $mcon_side}]
     set wl_y2 [expr {$mid + $half + $mcon_side}]
     bensup::paint_box metal1 0 $wl_y1 $width $wl_y2
@@ -79,6 +93,6 @@ proc bitcell_draw {{params {}}} {
     bensup::label_on metal2 [expr {$centre - 10}] 0 [expr {$centre + 10}] $height VDD
     bensup::label_on metal2 0 0 $vss_x2 $height VSS
     property FIXED_BBOX "0 0 $width $height"
-    bensup::save_cell bitcell [dict get $p outdir]
+    bensup::save_cell $name [dict get $p outdir]
     return $f
 }

@@ -7,6 +7,8 @@ set status 0
 if {[catch {
     bitcell_probe_draw [dict create outdir [file join $outdir mag]]
     bensup::write_gds bitcell_probe [file join $outdir gds]
+    tile_draw [dict create name array_core outdir [file join $outdir mag]]
+    bensup::write_gds array_core [file join $outdir gds]
     sense_amp_draw [dict create outdir [file join $outdir mag]]
     bensup::write_gds sense_amp [file join $outdir gds]
     load latch_pair

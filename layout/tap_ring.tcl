@@ -150,13 +150,13 @@ proc tap_ring_strip_gap {} {
 # in an n-well across each strip. across_1 and across_2 are the side's edges,
 # well_1 and well_2 how far the n-well reaches across, from the outside to
 # the contents.
-proc tap_ring_broken_side {horizontal from to across_1 across_2 well_1 well_2 strips params} {
+proc tap_ring_broken_side {horizontal from to across_1 across_2 well_1 well_2 strips params {vias 1}} {
     set well_enclose [bensup::rule nwell_enclose_ntap]
     set well_gap [bensup::rule nwell_to_ptap]
     set trim 0
     foreach strip $strips {
         lassign $strip s1 s2
-        tap_ring_piece p $horizontal $from [expr {$s1 - $well_gap}] $across_1 $across_2 $params $trim 1
+        tap_ring_piece p $horizontal $from [expr {$s1 - $well_gap}] $across_1 $across_2 $params $trim 1 $vias
         set trim 1
         tap_ring_piece n $horizontal [expr {$s1 + $well_enclose}] [expr {$s2 - $well_enclose}] $across_1 $across_2 $params 0 0
         if {$horizontal} {
@@ -166,7 +166,7 @@ proc tap_ring_broken_side {horizontal from to across_1 across_2 well_1 well_2 st
         }
         set from [expr {$s2 + $well_gap}]
     }
-    tap_ring_piece p $horizontal $from $to $across_1 $across_2 $params $trim 0
+    tap_ring_piece p $horizontal $from $to $across_1 $across_2 $params $trim 0 $vias
 }
 
 # A substrate ring of P+ tap, with N+ tap in an n-well wherever an n-well strip

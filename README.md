@@ -13,11 +13,15 @@ Built so far:
 | cross_coupled_pair | schematic, Magic Tcl generator | inside bitcell_probe |
 | bitcell | point-symmetric 6T, 4.71 x 1.27 um, schematic, Magic Tcl generator | inside bitcell_probe |
 | tap_ring | P+ ring with N+ taps where each n-well strip meets it (strips along rows or columns), Magic Tcl generator | inside bitcell_probe |
-| bitcell_probe | 3x3 bitcells in their tap ring, centre cell's Q and QB as ports | drc, lvs, pex |
+| edge_dummy | the bitcell with its access gates on VSS and the wordline passing through unconnected, schematic, Magic Tcl generator | inside array_core |
+| tiler | `tools/tile.tcl`: arrays of 1x1 to 16x16 bitcells with a dummy on every side in a tap ring, the latch-up reach along the well strips checked against 15 um and a strap row placed where the ring does not reach | its own tests (`tests/test_tile.tcl`) |
+| array_core | 16x16 bitcells, dummy rows of edge dummies and dummy columns of tied-off bitcells, tap ring, built by the tiler; netlist typed by `cells/array_netlist.tcl` | drc, lvs, pex (C only) |
+| bitcell_probe | 3x3 bitcells in their tap ring, centre cell's Q and QB as ports, built by the tiler with no dummies | drc, lvs, pex |
 | snm bench | read butterfly of two extracted bitcell_probe copies, a gear ramp, largest square by `benches/snm_square.py` | read_snm met: 247 mV mean minus 3 sigma at ss, 1.4 V, -40 C (at least 40 mV) |
 | crossings | snm and offset at ss with low and ff with high R and C, fs and sf, -40 and 125 C, by `signoff sim signoff/crossings.toml` outside CI | both rows met at every crossing: read SNM 146 mV worst (sf, 125 C), offset sigma 4.99 mV worst (crossings report in runs/) |
 | geometry bench | bitcell pitch read from the probe's GDS in Magic | bitcell_area met: 5.98 um2 against the 6 um2 stretch |
 | coupling bench | the centre cell's coupling of Q and QB to each line, by `benches/coupling.py` on the extracted probe | the project's row coupling_balance met: every pair equal (at most 0.005 fF apart) |
+| array_caps bench | Q and QB capacitance of a centre and a corner cell of the extracted array core, by `benches/array_caps.py`, on no row | 0.611 fF at the centre for both, 0.40 and 0.46 % more at the corner (array core report in runs/) |
 | latch_pair | common-centroid cross-quad of the amplifier's NMOS and PMOS pairs with end dummies and guard rings, schematic, Magic Tcl generator | drc, lvs, pex |
 | sense_amp | latch-type amplifier with input isolation on latch_pair, SAE-gated set-reset output latch, schematic, Magic Tcl generator | drc, lvs, pex |
 | offset bench | search from a clean start, one 4.6 ns transient per decision: ends at -+200 mV, 10 halvings, checks at the flip -+1, 5 and 20 mV, one input at VDD; log checked by `benches/offset_search.py` | sa_offset_sigma met: 4.93 mV worst against 20 mV; sa_offset_3sigma met: -13.2 to 17.5 mV against 60 mV; sa_offset_sigma_typical met: 4.88 mV; the sa_asymmetric fault (A fingers 1 um against 2 um) fails sa_offset_3sigma at every point (clean-clone CI of cf39a09, sense amplifier report in runs/) |
@@ -35,7 +39,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A
 | command | does |
 | --- | --- |
 | `make signoff` | the main job: installs `requirements.txt`, builds every layout from its generator into `build/`, then runs `signoff run signoff/bensup.toml` |
-| `make test` | the tests: installs `requirements.txt`, runs the generator, tool, geometry bench, model, square finder, offset search, staircase, history, coupling and CI budget tests, then `make signoff` |
+| `make test` | the tests: installs `requirements.txt`, runs the generator, edge dummy, tiler, tool, geometry bench, model, square finder, offset search, staircase, history, coupling, array capacitance and CI budget tests, then `make signoff` |
 | `make model-params` | refits the model's device table `model/device_params.csv` from ngspice sweeps |
 | `make sensitivity` | the model's sensitivity study, written to `runs/sensitivity.csv` and `runs/critical_points.csv` |
 
@@ -45,9 +49,9 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A
 
 | folder | contents |
 | --- | --- |
-| cells/ | SPICE schematics, written by hand |
+| cells/ | SPICE schematics, written by hand, except `array_core.spice` and `bitcell_probe.spice`, which `cells/array_netlist.tcl` types out |
 | layout/ | Magic Tcl generators, one file per cell, shared rules and helpers in `common.tcl`, `build.tcl` run by `make` |
-| tools/ | helpers: `kit_header.tcl` writes the kit's model include list for our own decks; `ci_budget.sh` and `retime.sh` count and time the runs of a signoff run |
+| tools/ | the array tiler `tile.tcl`; helpers: `kit_header.tcl` writes the kit's model include list for our own decks; `ci_budget.sh` and `retime.sh` count and time the runs of a signoff run |
 | model/ | the PUF static noise margin model, its ngspice decks, the fit and the generated device table |
 | benches/ | ngspice decks and their post scripts, the geometry bench (Magic Tcl); `benches/study/` holds decks of studies outside sign-off |
 | signoff/ | `bensup.toml`, the locked `bensup.limits.toml`, `pending` |
