@@ -124,7 +124,7 @@ The plan gave the array its own supply switch, clamp and clear after cases 1 and
      - A cell with a 1 mV offset decides at 0.45 to 0.58 V of VDDA at 125 C with a 1 us ramp, but at 1.46 to 1.51 V within 2 to 3 ns at ss, -40 C, 1.62 V with a 100 ns ramp. At ff, -40 C, 1.98 V with a 100 ns ramp it resolves the wrong way at steps of 0.25 ns and 1 ns.
      - high
      - A window bench on bitcell_probe measures the decision window at each corner and temperature and at both ends of the ramp range. The noise step, breakpoints, noise table and static noise points follow it up to 1.5 V, and the step ladder goes down to 0.05 ns at the fastest cold ramp. The header reaches full strength only above the window.
-     - Not built yet: the window bench and the convergence run at ff, -40 C.
+     - The window bench on bitcell_probe at tt, ss and ff, -40 and 125 C, 1.62 and 1.98 V, 200 ns and 5 us: a 1 mV cell decides between 0.39 and 1.44 V, in 7.6 ns at the fastest. The convergence run at ff, -40 C, 1.98 V, 200 ns: steps of 0.05 to 0.25 ns agree, 0.5 and 1 ns resolve the cell the wrong way (runs/array_ramp_study.md). Not built yet: the noise step, noise table and static noise points that follow the window.
    * - DR13
      - An initial kT/C voltage set with .ic decays to 43 nV within 100 ps while the wordline is high, so a bench that uses .ic runs without it.
      - high
@@ -149,7 +149,7 @@ The plan gave the array its own supply switch, clamp and clear after cases 1 and
      - In the ordered prototype the enrollment of 64 cells changed by 5 to 9 bits between steps of 1, 0.2 and 0.1 ns, restarts at -40 C differed by 11 to 22 % without noise, and ss, -40 C, 1.62 V stopped with "timestep too small".
      - high
      - An array ramp study on the extracted 16x16 core sweeps linear VDDA ramps from 200 ns to 5 us at the four supply and temperature points, counts the marginal cells apart from the FHD, and sets the window of t_ramp and the step settings. The switch is sized to stay in that window.
-     - Not built yet: the ramp study report in runs/ and the supply bench row array_ramp.
+     - The array ramp study on the extracted 16x16 array core, two dies, no noise (runs/array_ramp_study.md): worst restart FHD 7.0 % at 200 ns, 2.3 % at 500 ns, 3.1 % at 1 us, 5.5 % at 2 us and 15.6 % at 5 us; the window of t_ramp is 500 ns to 1 us, with steps of at most 0.1 ns inside the decision window and 5 ns outside; 4 marginal cells at 1 us and 0.1 ns, 3 to 7 a die between trapezoidal and gear at 300 ns. Not built yet: the supply bench row array_ramp.
 
 Later findings
 --------------

@@ -27,6 +27,8 @@ Built so far:
 | offset bench | search from a clean start, one 4.6 ns transient per decision: ends at -+200 mV, 10 halvings, checks at the flip -+1, 5 and 20 mV, one input at VDD; log checked by `benches/offset_search.py` | sa_offset_sigma met: 4.93 mV worst against 20 mV; sa_offset_3sigma met: -13.2 to 17.5 mV against 60 mV; sa_offset_sigma_typical met: 4.88 mV; the sa_asymmetric fault (A fingers 1 um against 2 um) fails sa_offset_3sigma at every point (clean-clone CI of cf39a09, sense amplifier report in runs/) |
 | offset staircase | 161 comparisons in one transient at a 12 ns period, the search's second simulation, on no row | agrees with the search within 0.82 mV on 8 samples at sf and at ff high-RC, 1.62 V, -40 C (same report) |
 | history bench | shift of the flip after a full opposite decision, at 1.6 and 5 ns of SAE low, on no row | up to 3.4 mV at 1.6 ns (ss, 1.62 V, -40 C), at most 0.35 mV at 5 ns at every locked corner and supply-temperature point; the read cycle takes 5 ns (same report) |
+| window bench | supply at which the probe's centre cell with 1 mV passes 10 mV and 300 mV of differential on a linear ramp, on no row, outside CI | 0.39 to 1.44 V over tt, ss, ff, -40 and 125 C, 200 ns and 5 us; 7.6 ns from 10 to 300 mV at the fastest (array ramp study in runs/) |
+| array ramp study | two extracted array-core dies ramped from 200 ns to 5 us, restarts at -40 and 125 C, 1.62 and 1.98 V against a 27 C, 1.8 V enrollment, step ladders and gear, outside CI | window of t_ramp 500 ns to 1 us, worst restart FHD 3.12 % inside it without noise; steps of at most 0.1 ns in the decision window (array ramp study in runs/) |
 | decision bench | DOUT delay for a 20 mV input, on no row | 1.11 ns rising, 1.21 ns falling at ss, 1.4 V, 125 C, extracted (signoff sim, same report) |
 | PUF static noise margin model | `model/psnm.py` with its device table fitted at tt, ss and ff | not a signoff item, checked by its own tests |
 
@@ -53,7 +55,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A
 | layout/ | Magic Tcl generators, one file per cell, shared rules and helpers in `common.tcl`, `build.tcl` run by `make` |
 | tools/ | the array tiler `tile.tcl`; helpers: `kit_header.tcl` writes the kit's model include list for our own decks; `ci_budget.sh` and `retime.sh` count and time the runs of a signoff run |
 | model/ | the PUF static noise margin model, its ngspice decks, the fit and the generated device table |
-| benches/ | ngspice decks and their post scripts, the geometry bench (Magic Tcl); `benches/study/` holds decks of studies outside sign-off |
+| benches/ | ngspice decks and their post scripts, the geometry bench (Magic Tcl); `benches/study/` holds decks, run scripts and bit counters of studies outside sign-off, such as the array ramp study (`signoff/array_study.toml`) |
 | signoff/ | `bensup.toml`, the locked `bensup.limits.toml`, `pending` |
 | tests/ | generator, tool and geometry bench tests, `model/` and `benches/` (pytest), `faults/` (deliberate test bugs applied as patches), `cases/`, `fixtures/` |
 | doc/ | design review table, the model's notes, datasheet and studies |
