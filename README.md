@@ -29,6 +29,7 @@ Built so far:
 | history bench | shift of the flip after a full opposite decision, at 1.6 and 5 ns of SAE low, on no row | up to 3.4 mV at 1.6 ns (ss, 1.62 V, -40 C), at most 0.35 mV at 5 ns at every locked corner and supply-temperature point; the read cycle takes 5 ns (same report) |
 | window bench | supply at which the probe's centre cell with 1 mV passes 10 mV and 300 mV of differential on a linear ramp, on no row, outside CI | 0.39 to 1.44 V over tt, ss, ff, -40 and 125 C, 200 ns and 5 us; 7.6 ns from 10 to 300 mV at the fastest (array ramp study in runs/) |
 | array ramp study | two extracted array-core dies ramped from 200 ns to 5 us, restarts at -40 and 125 C, 1.62 and 1.98 V against a 27 C, 1.8 V enrollment, step ladders and gear, outside CI | window of t_ramp 500 ns to 1 us, worst restart FHD 3.12 % inside it without noise; steps of at most 0.1 ns in the decision window (array ramp study in runs/) |
+| noise table | storage-node noise current at the metastable point of the extracted probe from `.noise`, 0.3 to 1.8 V, -40 to 125 C, tt, ss, ff, written to `benches/noise_table.csv` by `benches/noise_table.sh`; the noise subcircuit that will use it is not built | 1.08e-14, 4.63e-14 and 1.00e-12 A/sqrt(Hz) at 0.5, 0.8 and 1.5 V, tt, 27 C (noise table report in runs/) |
 | decision bench | DOUT delay for a 20 mV input, on no row | 1.11 ns rising, 1.21 ns falling at ss, 1.4 V, 125 C, extracted (signoff sim, same report) |
 | PUF static noise margin model | `model/psnm.py` with its device table fitted at tt, ss and ff | not a signoff item, checked by its own tests |
 
