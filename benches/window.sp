@@ -27,11 +27,9 @@ let final_diff_mv = diff[length(diff) - 1] * 1e3
 print final_diff_mv
 meas tran t_start when diff=10m cross=1
 meas tran t_end when diff=300m cross=1
-meas tran vdd_start find v(vdd) when diff=10m cross=1
-meas tran vdd_end find v(vdd) when diff=300m cross=1
-let vdd_start_mv = vdd_start * 1e3
-let vdd_end_mv = vdd_end * 1e3
+meas tran window_low_v find v(vdd) when diff=10m cross=1
+meas tran window_high_v find v(vdd) when diff=300m cross=1
 let window_ns = (t_end - t_start) * 1e9
-print vdd_start_mv vdd_end_mv window_ns
+print window_ns
 .endc
 .end
