@@ -29,7 +29,7 @@ Findings of the first review
      - A noise source sized at 1.8 V puts about 0.4 V rms on a storage node at 0.5 V, so every bit becomes a coin toss, while a static noise_match case at full supply still passes.
      - high
      - Each source is a unit trnoise scaled by a table of noise density against V(VDD) and temperature, fitted from .noise at the metastable point. noise_match checks every source at static points inside the decision window.
-     - Not built yet: the noise bench, noise_match at every corner, and the study with noise scaled by 0.5 and 2.
+     - The table of the storage-node noise density at the metastable point, 0.3 to 1.8 V, -40 to 125 C, tt, ss and ff (runs/noise_table.md): 230 times in amplitude from 0.5 to 1.8 V at tt, 27 C. Not built yet: the scaled sources, the noise bench, noise_match at every corner, and the study with noise scaled by 0.5 and 2.
    * - DR4
      - An NMOS read mux passes 0.06 mV of a 150 mV bitline split to the amplifier at ss, 1.4 V, 125 C, and a write leaves 0.6 V of residue on the data lines, so the bitline row would pass with a dead cell.
      - high
