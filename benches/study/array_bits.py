@@ -21,7 +21,7 @@ class BitsError(Exception):
 # undecided_count once each. A cell that has not decided voids the die unless
 # undecided cells are allowed (a step ladder counts them), and a line that
 # begins as a row of bits but does not read as one always does.
-def read_die(path, allow_undecided=False):
+def read_die(path, allow_undecided=False, size=SIZE):
     path = Path(path)
     if not path.is_file():
         raise BitsError(f"no log at {path}")
@@ -30,12 +30,12 @@ def read_die(path, allow_undecided=False):
         line = line.strip()
         if match := ROW.fullmatch(line):
             index, fields = match[1], match[2].split()
-            if not index.isdigit() or int(index) >= SIZE:
+            if not index.isdigit() or int(index) >= size:
                 raise BitsError(f"{path} line {number}: no row {index!r}")
             if int(index) in rows:
                 raise BitsError(f"{path} line {number}: row {index} twice")
-            if len(fields) != SIZE or any(field not in ("0", "1") for field in fields):
-                raise BitsError(f"{path} line {number}: row {index} is not {SIZE} bits: {match[2]!r}")
+            if len(fields) != size or any(field not in ("0", "1") for field in fields):
+                raise BitsError(f"{path} line {number}: row {index} is not {size} bits: {match[2]!r}")
             rows[int(index)] = [int(field) for field in fields]
         elif line.startswith("bits row"):
             raise BitsError(f"{path} line {number}: garbled row of bits: {line!r}")
@@ -47,12 +47,12 @@ def read_die(path, allow_undecided=False):
             figures[match[1]] = int(match[2])
         elif match := ANALYSIS.fullmatch(line):
             analysis = float(match[1])
-    if missing := [str(index) for index in range(SIZE) if index not in rows]:
+    if missing := [str(index) for index in range(size) if index not in rows]:
         raise BitsError(f"{path}: no bits for row {', '.join(missing)}")
     for name in ("ones_count", "undecided_count"):
         if name not in figures:
             raise BitsError(f"{path}: no {name}")
-    bits = [bit for index in range(SIZE) for bit in rows[index]]
+    bits = [bit for index in range(size) for bit in rows[index]]
     if figures["ones_count"] != sum(bits):
         raise BitsError(f"{path}: ones_count {figures['ones_count']} against {sum(bits)} ones in the bits")
     if figures["undecided_count"] and not allow_undecided:

@@ -3,53 +3,20 @@ import statistics
 import sys
 from pathlib import Path
 
+from array_bits import BitsError
+from array_bits import read_die as read_cells
+
 SIZE = 17
-ROW = re.compile(r"bits row (\S+) : ?(.*)")
-FIGURE = re.compile(r"(ones_count|undecided_count) = (\S*)\s*")
-ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
-class BitsError(Exception):
-    pass
-
-
 # One die from the log of a probe17 deck: 17 rows of 17 bits, ones_count and
-# undecided_count once each. A cell that has not decided voids the die.
+# undecided_count once each, read as array_bits reads the 16x16 array's logs.
+# A cell that has not decided voids the die.
 def read_die(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BitsError(f"no log at {path}")
-    rows, figures, analysis = {}, {}, None
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if match := ROW.fullmatch(line.strip()):
-            index, fields = match[1], match[2].split()
-            if not index.isdigit() or int(index) >= SIZE:
-                raise BitsError(f"{path} line {number}: no row {index!r}")
-            if int(index) in rows:
-                raise BitsError(f"{path} line {number}: row {index} twice")
-            if len(fields) != SIZE or any(field not in ("0", "1") for field in fields):
-                raise BitsError(f"{path} line {number}: row {index} is not {SIZE} bits: {match[2]!r}")
-            rows[int(index)] = [int(field) for field in fields]
-        elif match := FIGURE.fullmatch(line.strip()):
-            if match[1] in figures:
-                raise BitsError(f"{path} line {number}: {match[1]} twice")
-            if not match[2].isdigit():
-                raise BitsError(f"{path} line {number}: {match[1]} is not a count: {match[2]!r}")
-            figures[match[1]] = int(match[2])
-        elif match := ANALYSIS.fullmatch(line.strip()):
-            analysis = float(match[1])
-    if missing := [str(index) for index in range(SIZE) if index not in rows]:
-        raise BitsError(f"{path}: no bits for row {', '.join(missing)}")
-    for name in ("ones_count", "undecided_count"):
-        if name not in figures:
-            raise BitsError(f"{path}: no {name}")
-    bits = [bit for index in range(SIZE) for bit in rows[index]]
-    if figures["ones_count"] != sum(bits):
-        raise BitsError(f"{path}: ones_count {figures['ones_count']} against {sum(bits)} ones in the bits")
-    if figures["undecided_count"]:
-        raise BitsError(f"{path}: {figures['undecided_count']} cells undecided at the end")
-    return {"bits": bits, "ones": sum(bits), "analysis_s": analysis}
+    die = read_cells(path, size=SIZE)
+    del die["undecided"]
+    return die
 
 
 # Every die under a signoff output folder, by sample number. The run folder's
