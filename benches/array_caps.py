@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from coupling import CouplingError, farads, net_of, read_cards
+from coupling import CouplingError, farads, net_of, read_cards, subcircuit_body
 
 CELL = "array_core"
 SIZE = 16
@@ -18,32 +18,6 @@ class CapacitanceError(Exception):
     pass
 
 
-def core_body(cards, path):
-    bodies, body = [], None
-    for number, card in cards:
-        words = card.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if body is not None:
-                raise CapacitanceError(f"{path} line {number}: a subcircuit inside {CELL}")
-            if len(words) > 1 and words[1].lower() == CELL:
-                body = {"line": number, "cards": []}
-        elif keyword == ".ends":
-            if body is not None:
-                bodies.append(body)
-                body = None
-        elif body is not None:
-            body["cards"].append((number, card))
-    if body is not None:
-        raise CapacitanceError(f"{path} line {body['line']}: {CELL} has no .ends")
-    if not bodies:
-        raise CapacitanceError(f"{path}: no subcircuit {CELL}")
-    if len(bodies) > 1:
-        lines = ", ".join(str(one["line"]) for one in bodies)
-        raise CapacitanceError(f"{path}: {CELL} is defined {len(bodies)} times (lines {lines})")
-    return bodies[0]["cards"]
-
-
 # Total in F on each net, its pieces merged. A capacitor adds its value once to
 # each of its two nets; ground and substrate are nets like any other.
 def net_totals(path):
@@ -51,7 +25,7 @@ def net_totals(path):
     if not cards:
         raise CapacitanceError(f"{path} is empty")
     totals = {}
-    for number, card in core_body(cards, path):
+    for number, card in subcircuit_body(cards, path, CELL)["cards"]:
         words = card.split()
         if words[0][0].lower() != "c":
             continue

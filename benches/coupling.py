@@ -58,15 +58,16 @@ def read_cards(path):
     return cards
 
 
-def probe_body(cards, path):
+# The one definition of a subcircuit in the cards: its first line, ports and cards.
+def subcircuit_body(cards, path, cell):
     bodies, body = [], None
     for number, card in cards:
         words = card.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             if body is not None:
-                raise CouplingError(f"{path} line {number}: a subcircuit inside {CELL}")
-            if len(words) > 1 and words[1].lower() == CELL:
+                raise CouplingError(f"{path} line {number}: a subcircuit inside {cell}")
+            if len(words) > 1 and words[1].lower() == cell:
                 body = {"line": number, "ports": [word for word in words[2:] if "=" not in word and word.lower() != "params:"],
                         "cards": []}
         elif keyword == ".ends":
@@ -76,12 +77,12 @@ def probe_body(cards, path):
         elif body is not None:
             body["cards"].append((number, card))
     if body is not None:
-        raise CouplingError(f"{path} line {body['line']}: {CELL} has no .ends")
+        raise CouplingError(f"{path} line {body['line']}: {cell} has no .ends")
     if not bodies:
-        raise CouplingError(f"{path}: no subcircuit {CELL}")
+        raise CouplingError(f"{path}: no subcircuit {cell}")
     if len(bodies) > 1:
         lines = ", ".join(str(one["line"]) for one in bodies)
-        raise CouplingError(f"{path}: {CELL} is defined {len(bodies)} times (lines {lines})")
+        raise CouplingError(f"{path}: {cell} is defined {len(bodies)} times (lines {lines})")
     return bodies[0]
 
 
@@ -96,7 +97,7 @@ def farads(word, where):
 
 
 def couplings(path):
-    body = probe_body(read_cards(path), path)
+    body = subcircuit_body(read_cards(path), path, CELL)
 
     # NETS THAT ARE PORTS OR DEVICE TERMINALS
     known = {net_of(port) for port in body["ports"]}

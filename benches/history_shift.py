@@ -2,7 +2,7 @@ import math
 import os
 import sys
 
-from offset_search import SPAN, OffsetError, level
+from offset_search import SPAN, OffsetError, level, log_fields, replay
 from post_input import TableError, signoff_supply
 
 HEADER = ["kind", "low", "history", "diff", "first", "dout"]
@@ -34,17 +34,8 @@ def number(text, where):
 # Rows of (kind, low in ns, history, diff, first, dout). Clean decisions have no
 # SAE-low time, history or first pulse, and the deck writes "-" for each.
 def read_log(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise OffsetError(f"can't read {path}: {error.strerror}")
-    if not lines:
-        raise OffsetError(f"{path} is empty")
-    if lines[0] != HEADER:
-        raise OffsetError(f"{path}: header {' '.join(lines[0])!r} is not {' '.join(HEADER)!r}")
     rows = []
-    for line_number, fields in enumerate(lines[1:], start=2):
+    for line_number, fields in log_fields(path, HEADER):
         where = f"{path} line {line_number}"
         if len(fields) != len(HEADER) or fields[0] not in KINDS:
             raise OffsetError(f"{where}: not a decision: {' '.join(fields)}")
@@ -74,19 +65,6 @@ def plan():
 def describe(step):
     kind, low, history = step
     return kind if low is None else f"{kind} {low:g} ns after {history}"
-
-
-# Bisection from low to high over (diff, read) pairs; returns the last bracket.
-def replay(decisions, low, high, what):
-    for diff, read in decisions:
-        if abs(diff - (low + high) / 2) > TOLERANCE:
-            raise OffsetError(f"{what}: halving at {diff * 1e3:+.3f} mV is not the middle of "
-                              f"{low * 1e3:+.3f} to {high * 1e3:+.3f} mV")
-        if read:
-            high = diff
-        else:
-            low = diff
-    return low, high
 
 
 # Figures in volts: clean flip, shift after each history at each SAE-low time, and
@@ -125,7 +103,7 @@ def shifts(rows, vdd):
         raise OffsetError("the low end reads 1 and the high end 0: DOUT has the wrong sense")
 
     # CLEAN HALVINGS
-    low, high = replay(reads[2:2 + HALVINGS], -SPAN, SPAN, "clean search")
+    low, high = replay(reads[2:2 + HALVINGS], -SPAN, SPAN, TOLERANCE, "clean search: halving")
     if low == -SPAN or high == SPAN:
         raise OffsetError(f"the clean search ends at the edge of the range ({low * 1e3:+.3f} to {high * 1e3:+.3f} mV)")
     flip = (low + high) / 2
@@ -138,7 +116,7 @@ def shifts(rows, vdd):
         for history in (0, 1):
             what = f"search {sae_low:g} ns after {history}"
             start, end = flip - REACH, flip + REACH
-            low, high = replay(reads[index:index + STEPS], start, end, what)
+            low, high = replay(reads[index:index + STEPS], start, end, TOLERANCE, f"{what}: halving")
             if low == start or high == end:
                 raise OffsetError(f"{what}: the flip runs off the clean flip -+{REACH * 1e3:g} mV "
                                   f"({low * 1e3:+.3f} to {high * 1e3:+.3f} mV)")

@@ -15,8 +15,6 @@ Sense amplifier input offset by a search, one decision per transient
 * The search halves the range 10 times from +-200 mV, which leaves a bracket
 * of 0.39 mV. The post script checks every decision that it logs.
 
-.param span = 200m halvings = 10
-
 VDD vdd 0 {vdd}
 VIN in 0 DC {vdd}
 VINB inb 0 DC {vdd}

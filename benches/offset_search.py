@@ -20,7 +20,9 @@ class OffsetError(Exception):
     pass
 
 
-def read_log(path):
+# The words of each line after the header, with the line's number. The offset
+# and history benches write their logs this way.
+def log_fields(path, header):
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -28,10 +30,27 @@ def read_log(path):
         raise OffsetError(f"can't read {path}: {error.strerror}")
     if not lines:
         raise OffsetError(f"{path} is empty")
-    if lines[0] != HEADER:
-        raise OffsetError(f"{path}: header {' '.join(lines[0])!r} is not {' '.join(HEADER)!r}")
+    if lines[0] != header:
+        raise OffsetError(f"{path}: header {' '.join(lines[0])!r} is not {' '.join(header)!r}")
+    return list(enumerate(lines[1:], start=2))
+
+
+# Bisection from low to high over (diff, read) pairs; returns the last bracket.
+def replay(decisions, low, high, tolerance, what="halving"):
+    for diff, read in decisions:
+        if abs(diff - (low + high) / 2) > tolerance:
+            raise OffsetError(f"{what} at {diff * 1e3:+.3f} mV is not the middle of "
+                              f"{low * 1e3:+.3f} to {high * 1e3:+.3f} mV")
+        if read:
+            high = diff
+        else:
+            low = diff
+    return low, high
+
+
+def read_log(path):
     rows = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in log_fields(path, HEADER):
         if len(fields) != 4 or fields[0] not in ("end", "search", "check"):
             raise OffsetError(f"{path} line {number}: not a decision: {' '.join(fields)}")
         try:
@@ -87,14 +106,7 @@ def flip(rows, vdd):
         raise OffsetError("the low end reads 1 and the high end 0: DOUT has the wrong sense")
 
     # HALVINGS, REPLAYED
-    low, high = -SPAN, SPAN
-    for _, diff, read in decisions[2:2 + HALVINGS]:
-        if abs(diff - (low + high) / 2) > TOLERANCE:
-            raise OffsetError(f"halving at {diff * 1e3:+.3f} mV is not the middle of {low * 1e3:+.3f} to {high * 1e3:+.3f} mV")
-        if read:
-            high = diff
-        else:
-            low = diff
+    low, high = replay([(diff, read) for _, diff, read in decisions[2:2 + HALVINGS]], -SPAN, SPAN, TOLERANCE)
     if low == -SPAN or high == SPAN:
         raise OffsetError(f"the search ends at the edge of the range ({low * 1e3:+.3f} to {high * 1e3:+.3f} mV)")
     middle = (low + high) / 2

@@ -79,20 +79,10 @@ proc tile_point {frame row column x y} {
     return [list [expr {$column * $width + $x}] [expr {$row * $height + $y}]]
 }
 
-# Live cell of a grid position, or "" for a dummy.
-proc tile_live {p row column} {
-    set border [expr {[dict get $p border] eq "edge_dummy"}]
-    set live_row [expr {$row - $border}]
-    set live_column [expr {$column - $border}]
-    if {$live_row < 0 || $live_row >= [dict get $p rows] || $live_column < 0 || $live_column >= [dict get $p columns]} {
-        return ""
-    }
-    return [list $live_row $live_column]
-}
-
-proc tile_live_row {p row} {
-    set live_row [expr {$row - ([dict get $p border] eq "edge_dummy")}]
-    return [expr {$live_row >= 0 && $live_row < [dict get $p rows]}]
+# Live row (key rows) or column (key columns) of a grid index, or -1 in the border.
+proc tile_live {p key index} {
+    set live [expr {$index - ([dict get $p border] eq "edge_dummy")}]
+    return [expr {$live >= 0 && $live < [dict get $p $key] ? $live : -1}]
 }
 
 # EVERY CHECK BEFORE ANYTHING IS WRITTEN
@@ -220,18 +210,19 @@ proc tile_draw {{params {}}} {
     # ARRAY
     for {set row 0} {$row < $grid_rows} {incr row} {
         for {set column 0} {$column < $grid_columns} {incr column} {
-            set live [tile_live $p $row $column]
-            if {$live eq "" && [tile_live_row $p $row]} {
+            set live_row [tile_live $p rows $row]
+            set live_column [tile_live $p columns $column]
+            if {$live_row >= 0 && $live_column >= 0} {
+                set cell bitcell
+                set instance cell_${live_row}_${live_column}
+            } elseif {$live_row >= 0} {
                 # the access gates' poly runs across the cell edge into the
                 # live neighbour's wordline, so a dummy column is of bitcells
                 set cell bitcell
                 set instance dummy_${row}_${column}
-            } elseif {$live eq ""} {
+            } else {
                 set cell edge_dummy
                 set instance dummy_${row}_${column}
-            } else {
-                set cell bitcell
-                set instance cell_[join $live _]
             }
             set x [expr {$column * $width}]
             set y [tile_row_y $f $row $straps $band]
