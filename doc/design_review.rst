@@ -24,12 +24,12 @@ Findings of the first review
      - trnoise sized at 1.8 V needs a 30 to 60 ps step, which makes one start-up ramp of the tile take about 1,000 s.
      - high
      - Noise is sized inside the decision window (VDD of roughly 0.5 to 0.9 V for a 1 us ramp), with a 10 to 50 ns step. The print step stays at 1 ns or coarser.
-     - Not built yet: make bench on the extracted tile with the generated noise file.
+     - The trnoise step follows the decision window of 500 ns to 1 us ramps at each process and temperature: 2.79 to 4.45 ns, the regeneration time constant of the fastest window over two, so the 10 to 50 ns of the fix was too coarse for these ramps (noise sizing report in runs/). Not built yet: make bench on the extracted tile with the generated noise file.
    * - DR3
      - A noise source sized at 1.8 V puts about 0.4 V rms on a storage node at 0.5 V, so every bit becomes a coin toss, while a static noise_match case at full supply still passes.
      - high
      - Each source is a unit trnoise scaled by a table of noise density against V(VDD) and temperature, fitted from .noise at the metastable point. noise_match checks every source at static points inside the decision window.
-     - The table of the storage-node noise density at the metastable point, 0.3 to 1.8 V, -40 to 125 C, tt, ss and ff (runs/noise_table.md): 230 times in amplitude from 0.5 to 1.8 V at tt, 27 C. Not built yet: the scaled sources, the noise bench, noise_match at every corner, and the study with noise scaled by 0.5 and 2.
+     - The table of the storage-node noise density at the metastable point, 0.3 to 1.8 V, -40 to 125 C, tt, ss and ff (noise table report in runs/): 230 times in amplitude from 0.5 to 1.8 V at tt, 27 C. The scaled sources and the noise bench: noise_match met at tt, ss and ff at three static supplies of each window, 18 values from 0.924 to 1.046, and the noise_scaled fault listed against it (noise sizing report in runs/). Not built yet: the study with noise scaled by 0.5 and 2.
    * - DR4
      - An NMOS read mux passes 0.06 mV of a 150 mV bitline split to the amplifier at ss, 1.4 V, 125 C, and a write leaves 0.6 V of residue on the data lines, so the bitline row would pass with a dead cell.
      - high
@@ -124,12 +124,12 @@ The plan gave the array its own supply switch, clamp and clear after cases 1 and
      - A cell with a 1 mV offset decides at 0.45 to 0.58 V of VDDA at 125 C with a 1 us ramp, but at 1.46 to 1.51 V within 2 to 3 ns at ss, -40 C, 1.62 V with a 100 ns ramp. At ff, -40 C, 1.98 V with a 100 ns ramp it resolves the wrong way at steps of 0.25 ns and 1 ns.
      - high
      - A window bench on bitcell_probe measures the decision window at each corner and temperature and at both ends of the ramp range. The noise step, breakpoints, noise table and static noise points follow it up to 1.5 V, and the step ladder goes down to 0.05 ns at the fastest cold ramp. The header reaches full strength only above the window.
-     - The window bench on bitcell_probe at tt, ss and ff, -40 and 125 C, 1.62 and 1.98 V, 200 ns and 5 us: a 1 mV cell decides between 0.39 and 1.44 V, in 7.6 ns at the fastest. The convergence run at ff, -40 C, 1.98 V, 200 ns: steps of 0.05 to 0.25 ns agree, 0.5 and 1 ns resolve the cell the wrong way (runs/array_ramp_study.md). Not built yet: the noise step, noise table and static noise points that follow the window.
+     - The window bench on bitcell_probe at tt, ss and ff, -40 and 125 C, 1.62 and 1.98 V, 200 ns and 5 us: a 1 mV cell decides between 0.39 and 1.44 V, in 7.6 ns at the fastest. The convergence run at ff, -40 C, 1.98 V, 200 ns: steps of 0.05 to 0.25 ns agree, 0.5 and 1 ns resolve the cell the wrong way (array ramp study in runs/). The trnoise step, the window of each process and temperature and the static points of the noise bench now come from the window bench at 500 ns and 1 us, -40, 27 and 125 C, 1.62 to 1.98 V (54 runs, noise sizing report in runs/).
    * - DR13
      - An initial kT/C voltage set with .ic decays to 43 nV within 100 ps while the wordline is high, so a bench that uses .ic runs without it.
      - high
      - After the wordlines fall and before VDDA leaves 0 V, each storage node gets a current pulse of charge C v, with v drawn afresh for each power-up and C from the extracted netlist. The pulses are written with the noise subcircuit file.
-     - Not built yet: the bitcell_probe bench that finds an injected 3 mV within 5 % at VDDA = 0.1 V, and FHD at -40 C with the injection on and off.
+     - The kT/C bench on bitcell_probe at a supply of 0.1 V: an injected 3 mV found within 1.1 to 1.8 % at tt, ss and ff (own row ktc_injection), and two power-ups of one run with different draws (own row ktc_fresh_draws); C is the node and coupling capacitance of the extracted probe at 0 V (noise sizing report in runs/). Not built yet: FHD at -40 C with the injection on and off.
    * - DR14
      - The budget adds up to 209 core-minutes, or 105 minutes on two cores. Start-up runs take 133 of them and would need about 22 s a run against a measured 39 to 57 s.
      - high
@@ -149,7 +149,7 @@ The plan gave the array its own supply switch, clamp and clear after cases 1 and
      - In the ordered prototype the enrollment of 64 cells changed by 5 to 9 bits between steps of 1, 0.2 and 0.1 ns, restarts at -40 C differed by 11 to 22 % without noise, and ss, -40 C, 1.62 V stopped with "timestep too small".
      - high
      - An array ramp study on the extracted 16x16 core sweeps linear VDDA ramps from 200 ns to 5 us at the four supply and temperature points, counts the marginal cells apart from the FHD, and sets the window of t_ramp and the step settings. The switch is sized to stay in that window.
-     - The array ramp study on the extracted 16x16 array core, two dies, no noise (runs/array_ramp_study.md): worst restart FHD 7.0 % at 200 ns, 2.3 % at 500 ns, 3.1 % at 1 us, 5.5 % at 2 us and 15.6 % at 5 us; the window of t_ramp is 500 ns to 1 us, with steps of at most 0.1 ns inside the decision window and 5 ns outside; 4 marginal cells at 1 us and 0.1 ns, 3 to 7 a die between trapezoidal and gear at 300 ns. Not built yet: the supply bench row array_ramp.
+     - The array ramp study on the extracted 16x16 array core, two dies, no noise (in runs/): worst restart FHD 7.0 % at 200 ns, 2.3 % at 500 ns, 3.1 % at 1 us, 5.5 % at 2 us and 15.6 % at 5 us; the window of t_ramp is 500 ns to 1 us, with steps of at most 0.1 ns inside the decision window and 5 ns outside; 4 marginal cells at 1 us and 0.1 ns, 3 to 7 a die between trapezoidal and gear at 300 ns. Not built yet: the supply bench row array_ramp.
 
 Later findings
 --------------

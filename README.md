@@ -29,7 +29,10 @@ Built so far:
 | history bench | shift of the flip after a full opposite decision, at 1.6 and 5 ns of SAE low, on no row | up to 3.4 mV at 1.6 ns (ss, 1.62 V, -40 C), at most 0.35 mV at 5 ns at every locked corner and supply-temperature point; the read cycle takes 5 ns (same report) |
 | window bench | supply at which the probe's centre cell with 1 mV passes 10 mV and 300 mV of differential on a linear ramp, on no row, outside CI | 0.39 to 1.44 V over tt, ss, ff, -40 and 125 C, 200 ns and 5 us; 7.6 ns from 10 to 300 mV at the fastest (array ramp study in runs/) |
 | array ramp study | two extracted array-core dies ramped from 200 ns to 5 us, restarts at -40 and 125 C, 1.62 and 1.98 V against a 27 C, 1.8 V enrollment, step ladders and gear, outside CI | window of t_ramp 500 ns to 1 us, worst restart FHD 3.12 % inside it without noise; steps of at most 0.1 ns in the decision window (array ramp study in runs/) |
-| noise table | storage-node noise current at the metastable point of the extracted probe from `.noise`, 0.3 to 1.8 V, -40 to 125 C, tt, ss, ff, written to `benches/noise_table.csv` by `benches/noise_table.sh`; the noise subcircuit that will use it is not built | 1.08e-14, 4.63e-14 and 1.00e-12 A/sqrt(Hz) at 0.5, 0.8 and 1.5 V, tt, 27 C (noise table report in runs/) |
+| noise table | storage-node noise current at the metastable point of the extracted probe from `.noise`, 0.3 to 1.8 V, -40 to 125 C, tt, ss, ff, written to `benches/noise_table.csv` by `benches/noise_table.sh` | 1.08e-14, 4.63e-14 and 1.00e-12 A/sqrt(Hz) at 0.5, 0.8 and 1.5 V, tt, 27 C (noise table report in runs/) |
+| noise subcircuits | `benches/noise/storage_noise.spice`: a unit trnoise on each storage node scaled by the density table at the array supply and temperature, and the kT/C charge of the pair at each power-up; per-process sizing `benches/noise/process_*.spice` (density, trnoise step and window by temperature, node capacitances) written by `benches/noise_models.tcl`; one instance on every storage node of array_core in `benches/noise/array_core_noise.spice`, written by `benches/noise_instances.tcl` | steps of 2.79 to 4.45 ns from the decision window of 500 ns to 1 us ramps (noise sizing report in runs/) |
+| noise bench | each trnoise source against `.noise` at three static supplies of the decision window, inverter at its trip point, in one measuring band; run through `benches/noise_run.sh`, which gives the deck the sizing of its process | noise_match met at tt, ss and ff: 18 values from 0.924 to 1.046 (at least 0.8, at most 1.25); the noise_scaled fault (one source at ten times) is listed to fail it (noise sizing report in runs/) |
+| kT/C bench | a known 3 mV injected through the kT/C pulse at a supply of 0.1 V, and two power-ups of one run | the project's rows ktc_injection met (1.1 to 1.8 % against at most 5 %) and ktc_fresh_draws met at tt, ss and ff (same report) |
 | decision bench | DOUT delay for a 20 mV input, on no row | 1.11 ns rising, 1.21 ns falling at ss, 1.4 V, 125 C, extracted (signoff sim, same report) |
 | PUF static noise margin model | `model/psnm.py` with its device table fitted at tt, ss and ff | not a signoff item, checked by its own tests |
 
@@ -42,7 +45,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A
 | command | does |
 | --- | --- |
 | `make signoff` | the main job: installs `requirements.txt`, builds every layout from its generator into `build/`, then runs `signoff run signoff/bensup.toml` |
-| `make test` | the tests: installs `requirements.txt`, runs the generator, edge dummy, tiler, tool, geometry bench, model, square finder, offset search, staircase, history, coupling, array capacitance and CI budget tests, then `make signoff` |
+| `make test` | the tests: installs `requirements.txt`, runs the generator, edge dummy, tiler, tool, geometry bench, noise instance, model, square finder, offset search, staircase, history, coupling, array capacitance, run table, noise sizing, noise runner (with the hand check of an RC node) and CI budget tests, then `make signoff` |
 | `make model-params` | refits the model's device table `model/device_params.csv` from ngspice sweeps |
 | `make sensitivity` | the model's sensitivity study, written to `runs/sensitivity.csv` and `runs/critical_points.csv` |
 
@@ -56,7 +59,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A
 | layout/ | Magic Tcl generators, one file per cell, shared rules and helpers in `common.tcl`, `build.tcl` run by `make` |
 | tools/ | the array tiler `tile.tcl`; helpers: `kit_header.tcl` writes the kit's model include list for our own decks; `ci_budget.sh` and `retime.sh` count and time the runs of a signoff run |
 | model/ | the PUF static noise margin model, its ngspice decks, the fit and the generated device table |
-| benches/ | ngspice decks and their post scripts, the geometry bench (Magic Tcl); `benches/study/` holds decks, run scripts and bit counters of studies outside sign-off, such as the array ramp study (`signoff/array_study.toml`) |
+| benches/ | ngspice decks and their post scripts, the geometry bench (Magic Tcl); `benches/noise/` holds the noise subcircuits and their generated sizing and instance files; `benches/study/` holds decks, run scripts and bit counters of studies outside sign-off, such as the array ramp study (`signoff/array_study.toml`) |
 | signoff/ | `bensup.toml`, the locked `bensup.limits.toml`, `pending` |
 | tests/ | generator, tool and geometry bench tests, `model/` and `benches/` (pytest), `faults/` (deliberate test bugs applied as patches), `cases/`, `fixtures/` |
 | doc/ | design review table, the model's notes, datasheet and studies |
@@ -64,4 +67,4 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A
 
 The locked specification is copied in with `rsync -rl --exclude pending ../shared/lock/ .` whenever it changes.
 
-Our own decks load the kit with the include list that `tools/kit_header.tcl` writes, and a `.spiceinit` with `set ngbehavior=hsa` and `set ng_nomodcheck`, because a `.lib` statement costs 3 to 4 s a run.
+Our own decks load the kit with the include list that `tools/kit_header.tcl` writes, and a `.spiceinit` with `set ngbehavior=hsa` and `set ng_nomodcheck`, because a `.lib` statement costs 3 to 4 s a run. A deck that signoff runs is not told its process, so the noise and kT/C benches, whose sizing is per process, are signoff commands: `benches/noise_run.sh` writes their deck with the sizing of SIGNOFF_PROCESS.
