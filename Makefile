@@ -38,6 +38,8 @@ unit: python-packages
 	@grep "^test_kit_header:" build/test_kit_header.log
 	tclsh tests/test_geometry.tcl > build/test_geometry.log 2>&1 || (cat build/test_geometry.log; exit 1)
 	@grep "^test_geometry:" build/test_geometry.log
+	tclsh tests/test_bensup_array_netlist.tcl > build/test_bensup_array_netlist.log 2>&1 || (cat build/test_bensup_array_netlist.log; exit 1)
+	@grep "^test_bensup_array_netlist:" build/test_bensup_array_netlist.log
 	tclsh tests/test_noise_instances.tcl > build/test_noise_instances.log 2>&1 || (cat build/test_noise_instances.log; exit 1)
 	@grep "^test_noise_instances:" build/test_noise_instances.log
 	$(PYTEST) tests/model tests/benches tests/tools

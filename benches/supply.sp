@@ -1,0 +1,117 @@
+Power-up of bensup_array: a VDD ramp with PWR_EN low, a power-up and a power-down
+* VDD ramps from 0 V to {vdd} over 1 ms with PWR_EN low, and PRE_N, WLE and
+* every SEL low, the tile's reset state. PWR_EN rises 100 ns after the VDD
+* ramp and falls 6 us later. No noise.
+* Prints:
+*   vdda_vdd_ramp_max_mv  the largest VDDA during the VDD ramp (design review DR16)
+*   off_max_mv            the largest |V| of VDDA, every bitline and every storage
+*                         node at the end of the VDD ramp (row array_off)
+*   rise_ns               10 to 90 % rise time of VDDA after PWR_EN rises (row array_ramp)
+*   start_ns              time from PWR_EN to 10 % of VDDA
+*   clean_min_mv          the most negative VDDA, bitline or storage node from
+*                         PWR_EN rising to the power-down (row array_clean)
+*   vdda_fall_mv          every fall of VDDA from one time point to the next
+*                         over the same time, added up (row array_monotonic)
+*   down_peak_ma          the peak VDD current in the 500 ns after PWR_EN falls
+* The storage nodes are the array core's, reached as xdut.xa.q_r_c in the
+* schematic (the layout of bensup_array is not drawn yet).
+.param tvdd=1m tup={tvdd + 100n} tdown={tup + 6u} tend={tdown + 500n}
+
+VDD vdd 0 PWL(0 0 {tvdd} {vdd})
+VPWR pwr_en 0 PWL(0 0 {tup} 0 {tup + 1n} {vdd} {tdown} {vdd} {tdown + 1n} 0)
+* the reset state of the other inputs
+VLOW low 0 0
+* breakpoints every 5 ns from PWR_EN rising to the end, from a source that drives nothing
+VBP bp 0 PWL(0 0 1 0)
+RBP bp 0 1k
+
+XDUT low low low low low low low low low low low low low low low low low pwr_en low
++ bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
++ bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
++ vdd 0 bensup_array
+
+* The default gmin of 1e-12 S is larger than the cold leakage.
+.option gmin=1e-15
+
+.control
+set cells = xdut.xa.
+let t_vdd = 1m
+let t_up = t_vdd + 100n
+let t_down = t_up + 6u
+let t_end = t_down + 500n
+let points = floor((t_end - t_up) / 5n) + 1
+let corners = vector(2 * points)
+let point = 0
+while point < points
+  let corners[2 * point] = t_up + point * 5n
+  let corners[2 * point + 1] = 0
+  let point = point + 1
+end
+alter @vbp[pwl] = corners
+* Every source is at 0 V at time 0, so the all-zero start is the operating
+* point; uic takes it, where the operating-point search failed at ss.
+tran 1u $&t_end 0 1u uic
+
+* VDD RAMP WITH PWR_EN LOW
+meas tran vdda_ramp_max max v(xdut.vdda) from=0 to=$&t_vdd
+let vdda_vdd_ramp_max_mv = vdda_ramp_max * 1e3
+* masks of the time points: at the end of the VDD ramp (a corner of the VDD
+* source, so a time point), and from PWR_EN rising to the power-down
+let at_off = (time ge t_vdd) * (time le (t_vdd + 1p))
+let up = (time ge t_up) * (time le t_down)
+let off_max = vecmax(abs(v(xdut.vdda)) * at_off)
+let clean_min = vecmin(v(xdut.vdda) * up)
+let column = 0
+while column < 16
+  let off_max = (off_max + vecmax(abs(v(bl{$&column})) * at_off) + abs(off_max - vecmax(abs(v(bl{$&column})) * at_off))) / 2
+  let off_max = (off_max + vecmax(abs(v(blb{$&column})) * at_off) + abs(off_max - vecmax(abs(v(blb{$&column})) * at_off))) / 2
+  let low = vecmin(v(bl{$&column}) * up)
+  let clean_min = (clean_min + low - abs(clean_min - low)) / 2
+  let low = vecmin(v(blb{$&column}) * up)
+  let clean_min = (clean_min + low - abs(clean_min - low)) / 2
+  let column = column + 1
+end
+let row = 0
+while row < 16
+  let column = 0
+  while column < 16
+    let high = vecmax(abs(v({$cells}q_{$&row}_{$&column})) * at_off)
+    let off_max = (off_max + high + abs(off_max - high)) / 2
+    let high = vecmax(abs(v({$cells}qb_{$&row}_{$&column})) * at_off)
+    let off_max = (off_max + high + abs(off_max - high)) / 2
+    let low = vecmin(v({$cells}q_{$&row}_{$&column}) * up)
+    let clean_min = (clean_min + low - abs(clean_min - low)) / 2
+    let low = vecmin(v({$cells}qb_{$&row}_{$&column}) * up)
+    let clean_min = (clean_min + low - abs(clean_min - low)) / 2
+    let column = column + 1
+  end
+  let row = row + 1
+end
+let off_max_mv = off_max * 1e3
+let clean_min_mv = clean_min * 1e3
+
+* POWER-UP
+meas tran vdd_final find v(vdd) at=$&t_up
+let v10 = 0.1 * vdd_final
+let v90 = 0.9 * vdd_final
+meas tran t10 when v(xdut.vdda)=$&v10 rise=1 from=$&t_up
+meas tran t90 when v(xdut.vdda)=$&v90 rise=1 from=$&t_up
+let rise_ns = (t90 - t10) * 1e9
+let start_ns = (t10 - t_up) * 1e9
+
+* MONOTONIC: EVERY FALL OF VDDA BETWEEN TWO TIME POINTS WHILE PWR_EN IS HIGH, ADDED UP
+let last = length(time) - 1
+let va = v(xdut.vdda)
+let step = va[1,last] - va[0,last - 1]
+let inside = up[1,last] * up[0,last - 1]
+let falls = (abs(step) - step) / 2 * inside
+let vdda_fall_mv = mean(falls) * length(falls) * 1e3
+
+* POWER-DOWN
+let ivdd = -i(vdd)
+meas tran down_peak max ivdd from=$&t_down to=$&t_end
+let down_peak_ma = down_peak * 1e3
+
+print vdda_vdd_ramp_max_mv off_max_mv rise_ns start_ns clean_min_mv vdda_fall_mv down_peak_ma
+.endc
+.end

@@ -1,0 +1,45 @@
+* Release sequencer of the array (design review DR15). P is PWR_EN through
+* two inverters; P1 and P2 are P after one and two delay stages.
+*   WL_EN = P OR P2   rises with PWR_EN, falls two stages after it falls
+*   CLAMP = NOT P1    falls one stage after PWR_EN rises, rises one stage after it falls
+*   HEN = P AND P2    rises two stages after PWR_EN rises, falls with it
+* On a rising PWR_EN the wordlines fall, then the clamps release, then the
+* header's gate drive starts; on a falling one the header turns off, then the
+* clamps turn on, then the wordlines rise.
+.subckt release_sequencer PWR_EN WL_EN CLAMP HEN VDD VSS
+* INPUT BUFFER
+XB1P PN PWR_EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XB1N PN PWR_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XB2P P PN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XB2N P PN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* DELAY STAGES
+XD1 P P1 VDD VSS release_delay
+XD2 P1 P2 VDD VSS release_delay
+* WL_EN = P OR P2: NOR, THEN INVERTER
+XO1 ON P OM VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XO2 OM P2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XO3 ON P VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XO4 ON P2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XO5 WL_EN ON VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8
+XO6 WL_EN ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* CLAMP = NOT P1
+XC1 CLAMP P1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XC2 CLAMP P1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* HEN = P AND P2: NAND, THEN INVERTER
+XA1 AN P VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XA2 AN P2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XA3 AN P AM VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XA4 AM P2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XA5 HEN AN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XA6 HEN AN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+.ends
+
+* One delay stage: a slow inverter of long devices into a MOS capacitor, then
+* a fast inverter, so OUT follows IN after the delay.
+.subckt release_delay IN OUT VDD VSS
+XS1 M IN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20
+XS2 M IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20
+XCAP VSS M VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+XF1 OUT M VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XF2 OUT M VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+.ends

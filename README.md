@@ -16,6 +16,7 @@ Built so far:
 | edge_dummy | the bitcell with its access gates on VSS and the wordline passing through unconnected, schematic, Magic Tcl generator | inside array_core |
 | tiler | `tools/tile.tcl`: arrays of 1x1 to 16x16 bitcells with a dummy on every side in a tap ring, the latch-up reach along the well strips checked against 15 um and a strap row placed where the ring does not reach | its own tests (`tests/test_tile.tcl`) |
 | array_core | 16x16 bitcells, dummy rows of edge dummies and dummy columns of tied-off bitcells, tap ring, built by the tiler; netlist typed by `cells/array_netlist.tcl` | drc, lvs, pex (C only) |
+| bensup_array | schematic only: the array core on VDDA with the supply switch (PMOS header with a current-starved gate drive, NMOS clamp), the release sequencer, sixteen wordline drivers and sixteen column tops (precharge from VDDA, bitline clamps), typed by `cells/bensup_array_netlist.tcl`; no layout yet | its own rows on the schematic: array_off and array_clean met at tt and ff, array_ramp missed at 4 of 8 points (336 to 2064 ns against 400 to 800 ns), array_monotonic missed (VDDA steps back while the cells decide), ss does not simulate (array power-up report in runs/) |
 | bitcell_probe | 3x3 bitcells in their tap ring, centre cell's Q and QB as ports, built by the tiler with no dummies | drc, lvs, pex |
 | snm bench | read butterfly of two extracted bitcell_probe copies, a gear ramp, largest square by `benches/snm_square.py` | read_snm met: 247 mV mean minus 3 sigma at ss, 1.4 V, -40 C (at least 40 mV) |
 | crossings | snm and offset at ss with low and ff with high R and C, fs and sf, -40 and 125 C, by `signoff sim signoff/crossings.toml` outside CI | both rows met at every crossing: read SNM 146 mV worst (sf, 125 C), offset sigma 4.99 mV worst (crossings report in runs/) |
@@ -33,6 +34,7 @@ Built so far:
 | noise subcircuits | `benches/noise/storage_noise.spice`: a unit trnoise on each storage node scaled by the density table at the array supply and temperature, and the kT/C charge of the pair at each power-up; per-process sizing `benches/noise/process_*.spice` (density, trnoise step and window by temperature, node capacitances) written by `benches/noise_models.tcl`; one instance on every storage node of array_core in `benches/noise/array_core_noise.spice`, written by `benches/noise_instances.tcl` | steps of 2.79 to 4.45 ns from the decision window of 500 ns to 1 us ramps (noise sizing report in runs/) |
 | noise bench | each trnoise source against `.noise` at three static supplies of the decision window, inverter at its trip point, in one measuring band; run through `benches/noise_run.sh`, which gives the deck the sizing of its process | noise_match met at tt, ss and ff: 18 values from 0.924 to 1.046 (at least 0.8, at most 1.25); the noise_scaled fault (one source at ten times) is listed to fail it (noise sizing report in runs/) |
 | kT/C bench | a known 3 mV injected through the kT/C pulse at a supply of 0.1 V, and two power-ups of one run | the project's rows ktc_injection met (1.1 to 1.8 % against at most 5 %) and ktc_fresh_draws met at tt, ss and ff (same report) |
+| supply bench | `benches/supply.sp`: VDD ramped over 1 ms with PWR_EN low, then a power-up and a power-down of bensup_array; prints the rise time of VDDA, the most negative array node, the falls of VDDA, the largest VDDA during the VDD ramp and the peak VDD current at power-down | rows array_ramp, array_off, array_clean and array_monotonic (same report) |
 | decision bench | DOUT delay for a 20 mV input, on no row | 1.11 ns rising, 1.21 ns falling at ss, 1.4 V, 125 C, extracted (signoff sim, same report) |
 | PUF static noise margin model | `model/psnm.py` with its device table fitted at tt, ss and ff | not a signoff item, checked by its own tests |
 
@@ -45,7 +47,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A
 | command | does |
 | --- | --- |
 | `make signoff` | the main job: installs `requirements.txt`, builds every layout from its generator into `build/`, then runs `signoff run signoff/bensup.toml` |
-| `make test` | the tests: installs `requirements.txt`, runs the generator, edge dummy, tiler, tool, geometry bench, noise instance, model, square finder, offset search, staircase, history, coupling, array capacitance, run table, noise sizing, noise runner (with the hand check of an RC node) and CI budget tests, then `make signoff` |
+| `make test` | the tests: installs `requirements.txt`, runs the generator, edge dummy, tiler, tool, geometry bench, noise instance, bensup_array netlist, model, square finder, offset search, staircase, history, coupling, array capacitance, run table, noise sizing, noise runner (with the hand check of an RC node) and CI budget tests, then `make signoff` |
 | `make model-params` | refits the model's device table `model/device_params.csv` from ngspice sweeps |
 | `make sensitivity` | the model's sensitivity study, written to `runs/sensitivity.csv` and `runs/critical_points.csv` |
 
@@ -55,7 +57,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A
 
 | folder | contents |
 | --- | --- |
-| cells/ | SPICE schematics, written by hand, except `array_core.spice` and `bitcell_probe.spice`, which `cells/array_netlist.tcl` types out |
+| cells/ | SPICE schematics, written by hand, except `array_core.spice` and `bitcell_probe.spice`, which `cells/array_netlist.tcl` types out, and `bensup_array.spice`, which `cells/bensup_array_netlist.tcl` types out |
 | layout/ | Magic Tcl generators, one file per cell, shared rules and helpers in `common.tcl`, `build.tcl` run by `make` |
 | tools/ | the array tiler `tile.tcl`; helpers: `kit_header.tcl` writes the kit's model include list for our own decks; `ci_budget.sh` and `retime.sh` count and time the runs of a signoff run |
 | model/ | the PUF static noise margin model, its ngspice decks, the fit and the generated device table |
