@@ -20,7 +20,7 @@ XO1 ON P OM VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XO2 OM P2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XO3 ON P VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XO4 ON P2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XO5 WL_EN ON VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8
+XO5 WL_EN ON VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XO6 WL_EN ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * CLAMP = NOT P1
 XC1 CLAMP P1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
@@ -34,12 +34,17 @@ XA5 HEN AN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XA6 HEN AN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 .ends
 
-* One delay stage: a slow inverter of long devices into a MOS capacitor, then
-* a fast inverter, so OUT follows IN after the delay.
+* One delay stage: an inverter of short devices, starved by a long device on
+* each side whose gate is tied to a rail, into a MOS capacitor, then a fast
+* inverter, so OUT follows IN after the delay. The input's edge reaches the
+* slow node only through the short devices' overlap: with long input devices
+* it kicked that node above VDD, and ngspice stopped at ss.
 .subckt release_delay IN OUT VDD VSS
-XS1 M IN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20
-XS2 M IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20
-XCAP VSS M VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+XSP1 A VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20
+XSP2 M IN A VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XSN2 M IN B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XSN1 B VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
+XCAP VSS M VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=5
 XF1 OUT M VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XF2 OUT M VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 .ends

@@ -34,6 +34,6 @@ XGM5 GM5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8
 * BIAS: A LONG PMOS INTO AN NMOS DIODE, ON WHILE HEN IS HIGH
 XBIP HENB HEN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XBIN HENB HEN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XBR BIAS HENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+XBR BIAS HENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20
 XBD BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2
 .ends

@@ -8,5 +8,5 @@ XA4 AM WLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 XW1 WL A VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XW2 WL WL_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XW3 WL A WM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XW4 WM WL_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XW4 WM WL_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
 .ends

@@ -139,17 +139,17 @@ The plan gave the array its own supply switch, clamp and clear after cases 1 and
      - Wordlines and clamps released on one PWR_EN edge kicked VDDA, the bitlines and the storage nodes to about -0.4 V. With the release ordered, the start of the header gate drive still pulled VDDA to -0.44 V at tt, 27 C and -0.58 V at ss, -40 C, and power-down drove the gate to -0.79 V with the clamp on.
      - high
      - The tile orders release and power-down, and the gate drive must not pull VDDA below VSS. No node of the array may fall below -0.1 V during a power-up, and VDDA must rise monotonically.
-     - The supply bench on the schematic of bensup_array (array power-up report in runs/): the most negative VDDA, bitline or storage node is -81.9 mV at worst at tt and ff on the supply and temperature grid (own row array_clean), after the wordline fall was slowed (a fast one put -237 mV on every storage node); VDDA is not monotonic: it steps back by up to 383 mV in all while the cells decide (own row array_monotonic, missed); peak VDD current at power-down 0.53 to 0.97 mA. ss does not simulate. Not built yet: the layout, and the repeat power-up without noise.
+     - The supply bench on the schematic of bensup_array (array power-up report in runs/), tt, ss and ff at -40 and 125 C, 1.62 and 1.98 V: the most negative VDDA, bitline or storage node is -63.0 mV at worst (own row array_clean), after the wordline fall was slowed (a fall of about 1 ns put -237 mV on every storage node); VDDA is not monotonic: it steps back by 9 to 516 mV in all while the cells decide (own row array_monotonic, missed); peak VDD current at power-down 0.21 to 0.58 mA. Not built yet: the layout, and the repeat power-up without noise.
    * - DR16
      - With PWR_EN low and VDD ramped over 1 ms at ff, 125 C, VDDA reached 68.7 mV while VDD was 0.14 V and the clamp driver had no supply.
      - medium
      - The own row array_off judges the state at the end of the VDD ramp: VDDA, every bitline and every storage node within 1 mV of VSS at -40 C and 125 C. The largest VDDA during the ramp is printed beside it.
-     - The supply bench on the schematic of bensup_array, 1 ms VDD ramp with PWR_EN low: at most 0.016 mV on VDDA, every bitline and every storage node at the end of the ramp at tt and ff, -40 and 125 C, 1.62 and 1.98 V (own row array_off); VDDA reached at most 94 mV during the ramp (ff, -40 C). ss does not simulate.
+     - The supply bench on the schematic of bensup_array, 1 ms VDD ramp with PWR_EN low: at most 0.019 mV on VDDA, every bitline and every storage node at the end of the ramp at tt, ss and ff, -40 and 125 C, 1.62 and 1.98 V (own row array_off); VDDA reached at most 84 mV during the ramp (ss, -40 C, 1.98 V).
    * - DR17
      - In the ordered prototype the enrollment of 64 cells changed by 5 to 9 bits between steps of 1, 0.2 and 0.1 ns, restarts at -40 C differed by 11 to 22 % without noise, and ss, -40 C, 1.62 V stopped with "timestep too small".
      - high
      - An array ramp study on the extracted 16x16 core sweeps linear VDDA ramps from 200 ns to 5 us at the four supply and temperature points, counts the marginal cells apart from the FHD, and sets the window of t_ramp and the step settings. The switch is sized to stay in that window.
-     - The array ramp study on the extracted 16x16 array core, two dies, no noise (in runs/): worst restart FHD 7.0 % at 200 ns, 2.3 % at 500 ns, 3.1 % at 1 us, 5.5 % at 2 us and 15.6 % at 5 us; the window of t_ramp is 500 ns to 1 us, with steps of at most 0.1 ns inside the decision window and 5 ns outside; 4 marginal cells at 1 us and 0.1 ns, 3 to 7 a die between trapezoidal and gear at 300 ns. The supply bench row array_ramp on the schematic of bensup_array: 336 to 2064 ns against 400 to 800 ns, missed at 4 of 8 points at tt and ff (array power-up report in runs/).
+     - The array ramp study on the extracted 16x16 array core, two dies, no noise (in runs/): worst restart FHD 7.0 % at 200 ns, 2.3 % at 500 ns, 3.1 % at 1 us, 5.5 % at 2 us and 15.6 % at 5 us; the window of t_ramp is 500 ns to 1 us, with steps of at most 0.1 ns inside the decision window and 5 ns outside; 4 marginal cells at 1 us and 0.1 ns, 3 to 7 a die between trapezoidal and gear at 300 ns. The supply bench row array_ramp on the schematic of bensup_array: 306 to 1352 ns against 400 to 800 ns, missed at 5 of 12 points (array power-up report in runs/).
 
 Later findings
 --------------
