@@ -1,41 +1,20 @@
-import math
 import re
 import sys
 from pathlib import Path
+
+import run_table
+from run_table import TableError
 
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40.0, 27.0, 125.0)
 SUPPLIES = tuple(round(0.3 + 0.1 * step, 1) for step in range(16))
 FOLDER = re.compile(r"(tt|ss|ff)_temp_(-?[0-9.]+)_vdd_([0-9.]+)")
 FIGURES = ("vm_volts", "supply_current", "density_10meg", "density_100meg", "density_1g")
-# ngspice prefixes a vector of another plot with the plot name (noise1.density_1g)
-LINE = re.compile(r"(?:\w+\.)?(\w+)\s*=\s*(\S+)")
-
-
-class TableError(Exception):
-    pass
 
 
 # The figures that the noise_density deck printed in one run.log.
 def read_run(path):
-    if not path.is_file():
-        raise TableError(f"no log at {path}")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = LINE.fullmatch(line.strip())
-        if match and match[1] in FIGURES:
-            if match[1] in found:
-                raise TableError(f"{path}: {match[1]} twice")
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise TableError(f"{path}: {match[1]} is not a number: {match[2]!r}")
-            if not math.isfinite(value) or value <= 0:
-                raise TableError(f"{path}: {match[1]} = {match[2]} is not a positive number")
-            found[match[1]] = value
-    if missing := [name for name in FIGURES if name not in found]:
-        raise TableError(f"{path}: no {', '.join(missing)}")
-    return found
+    return run_table.read_run(path, FIGURES, positive=True)
 
 
 # Every run under the folder, keyed by corner, temperature and supply. Each

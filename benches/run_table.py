@@ -17,8 +17,9 @@ class TableError(Exception):
     pass
 
 
-# The named figures of one run.log, each printed exactly once as a finite number.
-def read_run(path, figures):
+# The named figures of one run.log, each printed exactly once as a finite
+# number, and above zero where positive is set.
+def read_run(path, figures, positive=False):
     if not path.is_file():
         raise TableError(f"no log at {path}")
     found = {}
@@ -31,6 +32,8 @@ def read_run(path, figures):
                 value = float(match[2])
             except ValueError:
                 raise TableError(f"{path}: {match[1]} is not a number: {match[2]!r}")
+            if positive and not (math.isfinite(value) and value > 0):
+                raise TableError(f"{path}: {match[1]} = {match[2]} is not a positive number")
             if not math.isfinite(value):
                 raise TableError(f"{path}: {match[1]} = {match[2]} is not finite")
             found[match[1]] = value

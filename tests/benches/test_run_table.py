@@ -114,3 +114,14 @@ def test_folder_without_corner_fails():
 def test_folder_name_is_parsed():
     assert run_table.parse_folder("ff_temp_-40.0_tramp_5e-07_vdd_1.98") == (
         "ff", {"temp": -40.0, "tramp": 5e-07, "vdd": 1.98})
+
+
+@pytest.mark.parametrize("value, passes", [("0", False), ("1e-30", True), ("-2e-15", False)])
+def test_positive_figures(tmp_path, value, passes):
+    path = tmp_path / "run.log"
+    path.write_text(f"density = {value}\n")
+    if passes:
+        assert run_table.read_run(path, ["density"], positive=True) == {"density": float(value)}
+    else:
+        with pytest.raises(TableError, match="not a positive number"):
+            run_table.read_run(path, ["density"], positive=True)
