@@ -59,7 +59,7 @@ Figures from the signoff run of the committed tree (`signoff run signoff/bensup.
 | ff, -40 C | 1.038 V | 0.506 V | 1.020 | 0.961 | 835 uV |
 | ff, -40 C | 1.115 V | 0.533 V | 1.023 | 0.953 | 1219 uV |
 
-Met at every corner: 18 values from 0.924 to 1.046, mean 0.990, standard deviation 3.2 %, so 0.8 lies about 6 sigma below the mean. trnoise does not repeat, so the values move from run to run; the 24 values of the runs made while the bench was built (12,000 and 6,000 samples) lay between 0.948 and 1.031. With three corners at once the bench took 5.1 minutes (`signoff sim signoff/bensup.toml noise -j 3`); one transient of 12,000 samples took 55,000 time points and 33 s alone, so each of the six transients of a corner takes about 28,000.
+Met at every corner: 18 values from 0.924 to 1.046, mean 0.990, standard deviation 3.2 %, so 0.8 lies about 6 sigma below the mean. trnoise does not repeat, so the values move from run to run; the 24 values of the runs made while the bench was built (12,000 and 6,000 samples) lay between 0.948 and 1.031; 18 of them are from a run in which a string comparison in the deck's control section failed, so the QB case measured the Q source again (fixed before the commit). With three corners at once the bench took 5.1 minutes (`signoff sim signoff/bensup.toml noise -j 3`); one transient of 12,000 samples took 55,000 time points and 33 s alone, so each of the six transients of a corner takes about 28,000.
 
 The fault noise_scaled (the unit trnoise on QB at 10 V rms in place of 1 V) is listed in signoff/bensup.toml and must fail noise_match; a short run of the tt low point with the patch gave 10.7 for the QB source and 0.86 for the Q source (1,000 samples).
 
