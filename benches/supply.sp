@@ -13,6 +13,12 @@ Power-up of bensup_array: a VDD ramp with PWR_EN low, a power-up and a power-dow
 *   vdda_fall_mv          every fall of VDDA from one time point to the next
 *                         over the same time, added up (row array_monotonic)
 *   down_peak_ma          the peak VDD current in the 500 ns after PWR_EN falls
+*   wl_down_ns, clamp_after_wl_ns, drive_after_clamp_ns
+*                         the release order: PWR_EN to WL0 under 10 %, then to
+*                         CLAMP under half, then to HEN over half
+*   clamp_after_header_ns, wl_after_clamp_ns, vdda_at_wl_up_mv
+*                         the power-down order: the header's gate over 95 % to
+*                         CLAMP over half, then to WL0 over half, and VDDA then
 * The storage nodes are the array core's, reached as xdut.xa.q_r_c in the
 * schematic (the layout of bensup_array is not drawn yet).
 .param tvdd=1m tup={tvdd + 100n} tdown={tup + 6u} tend={tdown + 500n}
@@ -107,11 +113,32 @@ let inside = up[1,last] * up[0,last - 1]
 let falls = (abs(step) - step) / 2 * inside
 let vdda_fall_mv = mean(falls) * length(falls) * 1e3
 
+* RELEASE ORDER: wordlines down (WL0 under 10 %), clamps off (CLAMP under
+* half), gate drive on (HEN over half); on power-down the header off (its
+* gate over 95 %), the clamps on, the wordlines up (WL0 over half)
+let half = 0.5 * vdd_final
+let tenth = 0.1 * vdd_final
+let nearly = 0.95 * vdd_final
+meas tran t_wl_down when v(xdut.wl0)=$&tenth fall=1 from=$&t_up
+meas tran t_clamp_off when v(xdut.clamp)=$&half fall=1 from=$&t_up
+meas tran t_hen_on when v(xdut.hen)=$&half rise=1 from=$&t_up
+meas tran t_header_off when v(xdut.xsw.g)=$&nearly rise=1 from=$&t_down
+meas tran t_clamp_on when v(xdut.clamp)=$&half rise=1 from=$&t_down
+meas tran t_wl_up when v(xdut.wl0)=$&half rise=1 from=$&t_down
+let wl_down_ns = (t_wl_down - t_up) * 1e9
+let clamp_after_wl_ns = (t_clamp_off - t_wl_down) * 1e9
+let drive_after_clamp_ns = (t_hen_on - t_clamp_off) * 1e9
+let clamp_after_header_ns = (t_clamp_on - t_header_off) * 1e9
+let wl_after_clamp_ns = (t_wl_up - t_clamp_on) * 1e9
+meas tran vdda_wl_up find v(xdut.vdda) at=$&t_wl_up
+let vdda_at_wl_up_mv = vdda_wl_up * 1e3
+
 * POWER-DOWN
 let ivdd = -i(vdd)
 meas tran down_peak max ivdd from=$&t_down to=$&t_end
 let down_peak_ma = down_peak * 1e3
 
 print vdda_vdd_ramp_max_mv off_max_mv rise_ns start_ns clean_min_mv vdda_fall_mv down_peak_ma
+print wl_down_ns clamp_after_wl_ns drive_after_clamp_ns clamp_after_header_ns wl_after_clamp_ns vdda_at_wl_up_mv
 .endc
 .end

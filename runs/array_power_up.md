@@ -12,7 +12,24 @@ This report covers the first part of the array's own power-up (design review DR1
 | column_top | precharge pair and equaliser from VDDA on PRE_N (n-well on VDDA), a clamp of each bitline to VSS on CLAMP | precharge 1 um, equaliser and clamps 0.42 um |
 | bensup_array | the array core on VDDA with the above, ports SEL[15:0], WLE, PWR_EN, PRE_N, BL[15:0], BLB[15:0], VDD, VSS; VDDA inside | typed by `cells/bensup_array_netlist.tcl` (test: `tests/test_bensup_array_netlist.tcl`) |
 
-On a rising PWR_EN the wordlines fall, one delay stage later the clamps release, two stages later the gate drive starts; on a falling PWR_EN the header turns off, the clamps turn on one stage later and the wordlines rise two stages later. At tt, 27 C, 1.8 V the wordlines were down about 30 ns after PWR_EN and one stage took about 87 ns; the delays were not measured at the other corners and no margin is claimed.
+On a rising PWR_EN the wordlines fall, one delay stage later the clamps release, two stages later the gate drive starts; on a falling PWR_EN the header turns off, the clamps turn on one stage later and the wordlines rise two stages later. The supply bench measures the order at every point (`signoff sim signoff/bensup.toml supply --at vdd=1.62,1.98 --at temp=-40,125 -j 8`, 12 runs, 9.9 minutes): on a rising PWR_EN the time to WL0 under 10 %, then to CLAMP under half, then to HEN over half; on a falling PWR_EN the time from the header's gate over 95 % of VDD to CLAMP over half, then to WL0 over half, and VDDA at that moment.
+
+| corner | temp | VDD | wordlines down | clamps off after | gate drive after | clamps on after header off | wordlines up after | VDDA then |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -40 C | 1.62 V | 35 ns | 46 ns | 81 ns | 182 ns | 200 ns | 1.0 mV |
+| tt | -40 C | 1.98 V | 27 ns | 30 ns | 57 ns | 88 ns | 100 ns | -8.7 mV |
+| tt | 125 C | 1.62 V | 54 ns | 67 ns | 122 ns | 193 ns | 212 ns | 1.4 mV |
+| tt | 125 C | 1.98 V | 44 ns | 51 ns | 96 ns | 120 ns | 135 ns | 2.9 mV |
+| ss | -40 C | 1.62 V | 41 ns | 58 ns | 97 ns | 203 ns | 222 ns | 0.2 mV |
+| ss | -40 C | 1.98 V | 30 ns | 36 ns | 66 ns | 96 ns | 110 ns | -8.2 mV |
+| ss | 125 C | 1.62 V | 60 ns | 79 ns | 139 ns | 205 ns | 228 ns | 0.7 mV |
+| ss | 125 C | 1.98 V | 49 ns | 58 ns | 107 ns | 127 ns | 146 ns | 3.9 mV |
+| ff | -40 C | 1.62 V | 31 ns | 38 ns | 69 ns | 169 ns | 186 ns | 8.3 mV |
+| ff | -40 C | 1.98 V | 24 ns | 26 ns | 50 ns | 82 ns | 93 ns | -0.1 mV |
+| ff | 125 C | 1.62 V | 52 ns | 55 ns | 109 ns | 181 ns | 201 ns | 1.7 mV |
+| ff | 125 C | 1.98 V | 44 ns | 41 ns | 88 ns | 112 ns | 126 ns | 0.4 mV |
+
+The order holds at every point. The smallest margins are at ff, -40 C, 1.98 V: the clamps release 26 ns after the wordlines are down, the gate drive starts 50 ns after that, the clamps turn on 82 ns after the header is off and the wordlines rise 93 ns after that, with VDDA within 8.7 mV of VSS when they do. The wordlines fall in 24 to 60 ns, not the 1 ns of the plan, on purpose (findings below).
 
 ## What was run
 
@@ -68,5 +85,4 @@ The committed design is attempt 2 with L 0.3 um, 12 fingers, a 0.5 x 20 um refer
 
 - The layout of bensup_array, and so drc, lvs and pex, and every figure on the extracted array.
 - The step convergence check, the determinism check (two power-ups without noise), the first line of runs/bench.csv, and the ramp-time study's worst case on bensup_array.
-- The sequencer's delays at corners other than tt, 27 C, 1.8 V, and their margins.
 - Reads (WLE, SEL) through the wordline drivers.
