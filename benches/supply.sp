@@ -22,6 +22,7 @@ Power-up of bensup_array: a VDD ramp with PWR_EN low, a power-up and a power-dow
 * The storage nodes are the array core's, reached as xdut.xa.q_r_c in the
 * schematic (the layout of bensup_array is not drawn yet).
 .param tvdd=1m tup={tvdd + 100n} tdown={tup + 6u} tend={tdown + 500n}
+.csparam tvdd={tvdd} tup={tup} tdown={tdown} tend={tend}
 
 VDD vdd 0 PWL(0 0 {tvdd} {vdd})
 VPWR pwr_en 0 PWL(0 0 {tup} 0 {tup + 1n} {vdd} {tdown} {vdd} {tdown + 1n} 0)
@@ -41,10 +42,11 @@ XDUT low low low low low low low low low low low low low low low low low pwr_en 
 
 .control
 set cells = xdut.xa.
-let t_vdd = 1m
-let t_up = t_vdd + 100n
-let t_down = t_up + 6u
-let t_end = t_down + 500n
+* the times of the .param line
+let t_vdd = tvdd
+let t_up = tup
+let t_down = tdown
+let t_end = tend
 let points = floor((t_end - t_up) / 5n) + 1
 let corners = vector(2 * points)
 let point = 0
@@ -69,8 +71,10 @@ let off_max = vecmax(abs(v(xdut.vdda)) * at_off)
 let clean_min = vecmin(v(xdut.vdda) * up)
 let column = 0
 while column < 16
-  let off_max = (off_max + vecmax(abs(v(bl{$&column})) * at_off) + abs(off_max - vecmax(abs(v(bl{$&column})) * at_off))) / 2
-  let off_max = (off_max + vecmax(abs(v(blb{$&column})) * at_off) + abs(off_max - vecmax(abs(v(blb{$&column})) * at_off))) / 2
+  let high = vecmax(abs(v(bl{$&column})) * at_off)
+  let off_max = (off_max + high + abs(off_max - high)) / 2
+  let high = vecmax(abs(v(blb{$&column})) * at_off)
+  let off_max = (off_max + high + abs(off_max - high)) / 2
   let low = vecmin(v(bl{$&column}) * up)
   let clean_min = (clean_min + low - abs(clean_min - low)) / 2
   let low = vecmin(v(blb{$&column}) * up)
