@@ -4,8 +4,9 @@ PYTHON ?= python3
 PYTEST = $(PYTHON) -m pytest -q -p no:cacheprovider
 export OMP_NUM_THREADS = 1
 
-LAYOUT_SOURCES = $(wildcard layout/*.tcl) tools/tile.tcl
-CELLS = bitcell_probe array_core latch_pair sense_amp
+LAYOUT_SOURCES = $(wildcard layout/*.tcl) tools/tile.tcl cells/bensup_array.spice cells/supply_switch.spice \
+	cells/release_sequencer.spice cells/wl_driver.spice cells/column_top.spice
+CELLS = bitcell_probe array_core latch_pair sense_amp bensup_array
 GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all layouts python-packages signoff test unit model-params sensitivity clean
@@ -34,6 +35,8 @@ unit: python-packages
 	@grep "^test_edge_dummy:" build/test_edge_dummy.log
 	$(MAGIC) tests/test_tile.tcl > build/test_tile.log 2>&1 || (cat build/test_tile.log; exit 1)
 	@grep "^test_tile:" build/test_tile.log
+	$(MAGIC) tests/test_rows.tcl > build/test_rows.log 2>&1 || (cat build/test_rows.log; exit 1)
+	@grep "^test_rows:" build/test_rows.log
 	tclsh tests/test_kit_header.tcl > build/test_kit_header.log 2>&1 || (cat build/test_kit_header.log; exit 1)
 	@grep "^test_kit_header:" build/test_kit_header.log
 	tclsh tests/test_geometry.tcl > build/test_geometry.log 2>&1 || (cat build/test_geometry.log; exit 1)

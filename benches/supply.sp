@@ -19,8 +19,8 @@ Power-up of bensup_array: a VDD ramp with PWR_EN low, a power-up and a power-dow
 *   clamp_after_header_ns, wl_after_clamp_ns, vdda_at_wl_up_mv
 *                         the power-down order: the header's gate over 95 % to
 *                         CLAMP over half, then to WL0 over half, and VDDA then
-* The storage nodes are the array core's, reached as xdut.xa.q_r_c in the
-* schematic (the layout of bensup_array is not drawn yet).
+* The storage nodes are the array core's, xdut.xa_q_r_c in the extracted
+* netlist, where xa/q_r_c of the schematic becomes xa_q_r_c.
 .param tvdd=1m tup={tvdd + 100n} tdown={tup + 6u} tend={tdown + 500n}
 .csparam tvdd={tvdd} tup={tup} tdown={tdown} tend={tend}
 
@@ -39,9 +39,12 @@ XDUT low low low low low low low low low low low low low low low low low pwr_en 
 
 * The default gmin of 1e-12 S is larger than the cold leakage.
 .option gmin=1e-15
+* KLU factors the 11824 equations of the extracted bensup_array 7 times faster
+* than the default solver, and a run 2.8 times faster.
+.option klu
 
 .control
-set cells = xdut.xa.
+set cells = xdut.xa_
 * the times of the .param line
 let t_vdd = tvdd
 let t_up = tup
@@ -126,7 +129,7 @@ let nearly = 0.95 * vdd_final
 meas tran t_wl_down when v(xdut.wl0)=$&tenth fall=1 from=$&t_up
 meas tran t_clamp_off when v(xdut.clamp)=$&half fall=1 from=$&t_up
 meas tran t_hen_on when v(xdut.hen)=$&half rise=1 from=$&t_up
-meas tran t_header_off when v(xdut.xsw.g)=$&nearly rise=1 from=$&t_down
+meas tran t_header_off when v(xdut.xsw_g)=$&nearly rise=1 from=$&t_down
 meas tran t_clamp_on when v(xdut.clamp)=$&half rise=1 from=$&t_down
 meas tran t_wl_up when v(xdut.wl0)=$&half rise=1 from=$&t_down
 let wl_down_ns = (t_wl_down - t_up) * 1e9

@@ -27,9 +27,11 @@ lappend lines ""
 lappend lines ".subckt bensup_array [join $ports]"
 lappend lines "XSEQ PWR_EN WL_EN CLAMP HEN VDD VSS release_sequencer"
 lappend lines "XSW HEN CLAMP VDDA VDD VSS supply_switch"
-lappend lines "* WORDLINE DRIVERS"
+lappend lines "* WORDLINE DRIVERS AND THEIR SHARED FOOT: 16 OF THE 0.5 X 20 UM PULL-DOWN AT ONCE,"
+lappend lines "* SO THE WORDLINES FALL OVER ABOUT 30 NS WHEN WL_EN RISES"
+lappend lines "XWF WL_FOOT WL_EN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=20"
 for {set row 0} {$row < $size} {incr row} {
-    lappend lines "XW$row SEL$row WLE WL_EN WL$row VDD VSS wl_driver"
+    lappend lines "XW$row SEL$row WLE WL_EN WL$row WL_FOOT VDD VSS wl_driver"
 }
 lappend lines "* COLUMN TOPS"
 for {set column 0} {$column < $size} {incr column} {

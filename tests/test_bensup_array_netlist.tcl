@@ -29,11 +29,16 @@ test ports {the ports are SEL, WLE, PWR_EN, PRE_N, the bitline pairs, VDD and VS
 test one_driver_per_wordline {each of the 16 wordlines has one driver, from its own select} -body {
     set wrong {}
     for {set row 0} {$row < 16} {incr row} {
-        set count [regexp -all -line "^XW\\d+ SEL$row WLE WL_EN WL$row VDD VSS wl_driver\$" $fresh]
+        set count [regexp -all -line "^XW\\d+ SEL$row WLE WL_EN WL$row WL_FOOT VDD VSS wl_driver\$" $fresh]
         if {$count != 1} {lappend wrong $row}
     }
     list $wrong [regexp -all -line {wl_driver$} $fresh]
 } -result {{} 16}
+
+test shared_foot {one long pull-down under WL_EN is the foot of every driver} -body {
+    list [regexp -all -line {^XWF WL_FOOT WL_EN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=20$} $fresh] \
+        [regexp -all -line {WL_FOOT VDD VSS wl_driver$} $fresh]
+} -result {1 16}
 
 test one_column_top_per_pair {each bitline pair has one column top on VDDA} -body {
     set wrong {}
