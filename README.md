@@ -16,7 +16,7 @@ Built so far:
 | edge_dummy | the bitcell with its access gates on VSS and the wordline passing through unconnected, schematic, Magic Tcl generator | inside array_core |
 | tiler | `tools/tile.tcl`: arrays of 1x1 to 16x16 bitcells with a dummy on every side in a tap ring, the latch-up reach along the well strips checked against 15 um and a strap row placed where the ring does not reach | its own tests (`tests/test_tile.tcl`) |
 | array_core | 16x16 bitcells, dummy rows of edge dummies and dummy columns of tied-off bitcells, tap ring, built by the tiler; netlist typed by `cells/array_netlist.tcl` | drc, lvs, pex (C only) |
-| bensup_array | schematic only: the array core on VDDA with the supply switch (PMOS header with a current-starved gate drive, NMOS clamp), the release sequencer, sixteen wordline drivers and sixteen column tops (precharge from VDDA, bitline clamps), typed by `cells/bensup_array_netlist.tcl`; no layout yet | its own rows on the schematic at tt, ss and ff on the supply and temperature grid: array_off and array_clean met, array_ramp missed at 5 of 12 points (306 to 1352 ns against 400 to 800 ns), array_monotonic missed (VDDA steps back while the cells decide) (array power-up report in runs/) |
+| bensup_array | schematic only: the array core on VDDA with the supply switch (PMOS header whose gate an error amplifier drives so that VDDA follows a reference ramp, NMOS clamp), the release sequencer, sixteen wordline drivers and sixteen column tops (precharge from VDDA, bitline clamps), typed by `cells/bensup_array_netlist.tcl`; no layout yet | its own rows on the schematic at tt, ss and ff on the supply and temperature grid: array_off, array_clean and array_ramp met (503 to 715 ns against 400 to 800 ns), array_monotonic missed (36 to 371 mV: VDDA steps back while the 256 identical cells decide together) (array power-up report in runs/) |
 | bitcell_probe | 3x3 bitcells in their tap ring, centre cell's Q and QB as ports, built by the tiler with no dummies | drc, lvs, pex |
 | snm bench | read butterfly of two extracted bitcell_probe copies, a gear ramp, largest square by `benches/snm_square.py` | read_snm met: 247 mV mean minus 3 sigma at ss, 1.4 V, -40 C (at least 40 mV) |
 | crossings | snm and offset at ss with low and ff with high R and C, fs and sf, -40 and 125 C, by `signoff sim signoff/crossings.toml` outside CI | both rows met at every crossing: read SNM 146 mV worst (sf, 125 C), offset sigma 4.99 mV worst (crossings report in runs/) |
