@@ -109,6 +109,7 @@ On a rising PWR_EN the sequencer releases the bitline clamps, and HEN starts the
 - Design decks outside the tree (`/work/scratch/gd`): a reduced copy of bensup_array with one bitcell, column top, wordline driver and edge dummy, each multiplied to the array's 256, 16, 16 and 68 instances, with the same sequencer and switch and the bench's measurements, and a VDD ramp of 20 us instead of 1 ms (3 s a run). For the first switch it gave, at tt, 27 C, 1.8 V, a rise of 514.6 ns (the bench 516 ns), VDDA falls of 272 mV (224.6 mV) and a most negative node of -51.6 mV (-50.5 mV). The full array in the same deck gave 514.1 ns, 230.9 mV and -51.1 mV. Candidates were run on the reduced copy at the 12 points. An intermediate candidate also ran on the full array at tt, 27 C, 1.8 V, ss, -40 C, 1.62 V and ff, 125 C, 1.98 V, and its rise times were within 4 ns of the reduced copy at the two points where both ran. For the final switch the reduced copy is within 16 ns of the bench at all 12 points.
 - The final switch: `signoff sim signoff/bensup.toml supply --at vdd=1.62,1.98 --at temp=-40,125 -j 3` on the schematic of bensup_array, 12 runs in 19.6 minutes, the figures below; and `--corner tt` at 1.8 V, 27 C for the hand check.
 - `pytest tests/tools/test_model_bins.py`: every size in cells/ passes the model check at tt, ss, ff, sf and fs.
+- The committed switch on the full array at the 12 points in the design deck, with waveforms of VDDA, G, REF and CI, for stability (rise times within 9 ns of the bench).
 
 ### Figures of the final switch
 
@@ -135,6 +136,8 @@ On a rising PWR_EN the sequencer releases the bitline clamps, and HEN starts the
 | array_clean | at least -100 mV | met at all 12: -60.0 mV at worst |
 
 The release and power-down order are those of the sequencer, and their figures moved by at most 4 ns: with the Miller capacitors on it, the header's gate now rises 2 to 4 ns later at power-down. The smallest margins are at ff, -40 C, 1.98 V: the clamps release 26 ns after the wordlines are down, the gate drive starts 49 ns after that, the clamps turn on 79 ns after the header is off and the wordlines rise 93 ns after that. The largest VDDA during the 1 ms VDD ramp with PWR_EN low, which no row judges (design review DR16), rose at tt, 27 C, 1.8 V from 33.4 mV to 65.3 mV.
+
+In those waveforms VDDA falls in one episode at every point, the cells' decision, and by 1.5 to 2.9 mV more in all, from the wordlines' fall and G's fall while the clamp holds. There is no ringing after the release and no cycle after the decision, and once VDDA passes 95 % the header's gate settles at VSS with at most one reversal. The size of the one fall moves by up to 100 mV between the design deck and the bench (454 and 358 mV at ss, -40 C, 1.62 V), whose VDD ramps differ and so do their time steps.
 
 The rows stay on the pending list, because signoff also judges them on the layout, which is not drawn.
 
@@ -190,6 +193,6 @@ Meeting 1 mV takes a source of about 10 ohm during the decision, which a PMOS he
 ### Not run
 
 - Mismatch: the bench has none, so the spread of the cells' decisions over the window, which decides how large the fall is on a real die, was not simulated with this switch.
-- A small-signal loop analysis. Stability was judged in the transients only: by the falls figure at the 12 points and at tt, 27 C, 1.8 V on the full array, and by the waveforms of the same points on the reduced copy, which show no ringing after the release and no cycle after the decision.
+- A small-signal loop analysis. Stability was judged in the transients only (above).
 - The start-up of the reference on VDD ramps other than the bench's 1 ms, and on a VDD that dips while PWR_EN is low.
 - A second power-up after a clear, reads through the powered array (the loop's answer to the precharge current on VDDA), and the sf and fs corners.
