@@ -46,8 +46,8 @@ XS4 B S VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
 * RAMP: A COPY OF THE REFERENCE CURRENT INTO AN ACCUMULATION CAPACITOR (N-WELL
 * ON VSS) AND AN INVERSION CAPACITOR (N-WELL ON VDD), HELD AT VSS WHILE CI IS HIGH
 XM1 REF B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1
-XCR1 VSS REF VSS VSS sky130_fd_pr__pfet_01v8 W=5.4 L=2
-XCR2 VDD REF VDD VDD sky130_fd_pr__pfet_01v8 W=2.7 L=2
+XCR1 VSS REF VSS VSS sky130_fd_pr__pfet_01v8 W=6.2 L=2
+XCR2 VDD REF VDD VDD sky130_fd_pr__pfet_01v8 W=3.1 L=2
 XRR REF CI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
 * ERROR AMPLIFIER: AN N PAIR FOR THE UPPER AND A P PAIR FOR THE LOWER PART OF

@@ -17,7 +17,9 @@ proc bensup_array_defaults {} {
     return [dict create \
         name bensup_array \
         schematic [file join $::barray::root cells bensup_array.spice] \
-        block_gap 1.0 \
+        well_gap 1.5 \
+        wells_x 82.0 \
+        switch_width 120.0 \
         tops_well_top -1.20 \
         bundle_x -2.00 \
         line_pitch 0.70 \
@@ -110,6 +112,80 @@ proc barray::rail_y {placed block type} {
     return [expr {[dict get $info y0] + ($a + $b) / 2}]
 }
 
+# Every net of a block's devices.
+proc barray::block_nets {params} {
+    set nets {}
+    foreach device [dict get $params devices] {
+        foreach key {d g s} {
+            set net [dict get $device $key]
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Splits the blocks that hold a net, top first, into groups that one metal 3
+# column can join: a block that shares no x with the group so far starts a
+# new group with the nearest block above it that it overlaps.
+proc barray::groups {placed chain} {
+    set ordered [lsort -command [list barray::higher $placed] $chain]
+    set groups {}
+    set group [list [lindex $ordered 0]]
+    set done [list [lindex $ordered 0]]
+    foreach block [lrange $ordered 1 end] {
+        set ranges [lmap name [concat $group $block] {range $placed $name}]
+        if {![catch {overlap $ranges}]} {
+            lappend group $block
+        } else {
+            lappend groups $group
+            set partner ""
+            foreach name [lreverse $done] {
+                if {![catch {overlap [list [range $placed $name] [range $placed $block]]}]} {
+                    set partner $name
+                    break
+                }
+            }
+            if {$partner eq ""} {
+                error "bensup_array: block $block shares no x range with any block above it"
+            }
+            set group [list $partner $block]
+        }
+        lappend done $block
+    }
+    lappend groups $group
+    return $groups
+}
+
+proc barray::higher {placed a b} {
+    set ya [dict get $placed $a y0]
+    set yb [dict get $placed $b y0]
+    return [expr {$ya > $yb ? -1 : ($ya < $yb ? 1 : [string compare $a $b])}]
+}
+
+# The x range common to every range given.
+proc barray::overlap {ranges} {
+    set lo [tcl::mathfunc::max {*}[lmap range $ranges {lindex $range 0}]]
+    set hi [tcl::mathfunc::min {*}[lmap range $ranges {lindex $range 1}]]
+    if {$hi <= $lo} {
+        error "bensup_array: blocks $ranges share no x range for a metal 3 column"
+    }
+    return [list $lo $hi]
+}
+
+# Where a net is in a block: its rail's middle if it is the block's rail,
+# else its track.
+proc barray::net_y {placed block net} {
+    set info [dict get $placed $block]
+    foreach type {p n} {
+        if {[dict get $info rail_nets $type] eq $net && [dict exists $info rails $type]} {
+            return [rail_y $placed $block $type]
+        }
+    }
+    return [track_y $placed $block $net]
+}
+
 proc barray::range {placed block} {
     set info [dict get $placed $block]
     return [list [dict get $info x0] [expr {[dict get $info x0] + [dict get $info width]}]]
@@ -173,25 +249,80 @@ proc bensup_array_draw {{params {}}} {
         dict set bundle WL$row [expr {[barray::um [dict get $p bundle_x]] - $row * $pitch_m3}]
     }
     set blocks {}
-    lappend blocks [list tops_p 0 [dict create devices $tops_p ports {PRE_N} reach $bl_reach p_rail VDDA n_rail VSS]]
-    lappend blocks [list tops_n 0 [dict create devices $tops_n ports {CLAMP} reach $bl_reach p_rail VDD n_rail VSS]]
+    lappend blocks [list tops_p 0 [dict create devices $tops_p reach $bl_reach p_rail VDDA n_rail VSS] 0]
+    lappend blocks [list tops_n 0 [dict create devices $tops_n reach $bl_reach p_rail VDD n_rail VSS] 0]
     foreach {name first} {drivers_a 0 drivers_b 8} {
         set list {}
-        set block_ports {WLE WL_EN WL_FOOT}
         set reach [dict create]
         for {set row $first} {$row < $first + 8} {incr row} {
             lappend list {*}[barray::devices_of $devices XW$row/*]
-            lappend block_ports SEL$row
             dict set reach WL$row [list [expr {[dict get $bundle WL$row] - $driver_x}]]
         }
-        lappend blocks [list $name $driver_x [dict create devices $list ports $block_ports reach $reach \
-            p_rail VDD n_rail VSS]]
+        lappend blocks [list $name $driver_x [dict create devices $list reach $reach p_rail VDD n_rail VSS] 0]
     }
     lappend blocks [list sequencer $driver_x [dict create \
         devices [concat [barray::devices_of $devices XSEQ/*] [barray::devices_of $devices XWF]] \
-        ports {PWR_EN WL_EN WL_FOOT CLAMP HEN} p_rail VDD n_rail VSS]]
-    lappend blocks [list switch $driver_x [dict create devices [barray::devices_of $devices XSW/*] \
-        ports {HEN CLAMP VDDA} p_rail VDD n_rail VSS names {XSW/G XSW_G}]]
+        p_rail VDD n_rail VSS] 0]
+    # The switch in two blocks of one width, wide enough for the blocks below
+    # them to meet them on metal 3. Its capacitors in n-wells
+    # on their own nets go in blocks of their own, beside each other below it
+    # and right of the bitlines. metal 3 columns.
+    set wells {}
+    set main {}
+    foreach device [barray::devices_of $devices XSW/*] {
+        set body [dict get $device b]
+        if {[dict get $device type] eq "p" && $body ne "VDD"} {
+            dict lappend wells $body $device
+        } else {
+            lappend main $device
+        }
+    }
+    set total 0
+    foreach device $main {
+        incr total [rows::device_span [bensup::grid_units [dict get $device w] w]]
+    }
+    set sum 0
+    set halves {{} {}}
+    foreach device $main {
+        set half [expr {2 * $sum < $total ? 0 : 1}]
+        lset halves $half [concat [lindex $halves $half] [list $device]]
+        incr sum [rows::device_span [bensup::grid_units [dict get $device w] w]]
+    }
+    foreach name {switch_a switch_b} half $halves {
+        lappend blocks [list $name $driver_x [dict create devices $half p_rail VDD n_rail VSS \
+            min_width [barray::um [dict get $p switch_width]]] 0]
+    }
+    set beside 0
+    foreach body [lsort [dict keys $wells]] {
+        set name switch_well_[string tolower [string map {/ _} $body]]
+        lappend blocks [list $name [barray::um [dict get $p wells_x]] \
+            [dict create devices [dict get $wells $body] p_rail $body n_rail VSS] $beside]
+        set beside 1
+    }
+
+    # PORTS: A NET IN MORE THAN ONE BLOCK, OR AN INPUT, IS A PORT OF EACH
+    # BLOCK THAT HOLDS IT, UNLESS IT IS THAT BLOCK'S RAIL OR REACHED
+    set holders [dict create]
+    foreach block $blocks {
+        lassign $block name x0 block_params
+        foreach net [barray::block_nets $block_params] {
+            dict lappend holders $net $name
+        }
+    }
+    set blocks [lmap block $blocks {
+        lassign $block name x0 block_params beside
+        set own {}
+        foreach net [barray::block_nets $block_params] {
+            if {$net in {VDD VSS} || $net in [list [dict get $block_params p_rail] [dict get $block_params n_rail]]
+                || ([dict exists $block_params reach] && [dict exists [dict get $block_params reach] $net])} {
+                continue
+            }
+            if {[llength [dict get $holders $net]] > 1 || $net in $ports} {
+                lappend own $net
+            }
+        }
+        list $name $x0 [dict merge $block_params [dict create ports [lsort $own]]] $beside
+    }]
 
     set count 0
     foreach block $blocks {
@@ -202,22 +333,34 @@ proc bensup_array_draw {{params {}}} {
     }
 
     # DRAW EACH BLOCK AND STACK THEM
+    # A block placed beside the one before it shares its tier, its top level
+    # with the tier's top, a well gap to the right of it.
     set well_enclose [bensup::rule nwell_enclose_ntap]
-    set gap [barray::um [dict get $p block_gap]]
+    set well_gap [barray::um [dict get $p well_gap]]
     set placed [dict create]
-    set y_next ""
+    set tier_top ""
+    set tier_bottom ""
+    set right 0
     foreach block $blocks {
-        lassign $block name x0 block_params
+        lassign $block name x0 block_params beside
         set info [rows_block $name [dict merge $block_params [dict create outdir $outdir]]]
         set rails [dict get $info rails]
         set top [expr {[dict exists $rails p] ? [dict get $rails p_at] + [rows::u tap_height] + $well_enclose : 0}]
         set bottom [expr {[dict exists $rails n] ? [lindex [dict get $rails n] 0] : -[dict get $info channel]}]
-        if {$y_next eq ""} {
-            set y0 [expr {[barray::um [dict get $p tops_well_top]] - $top}]
+        if {$beside eq "1"} {
+            set x0 [expr {$right + $well_gap}]
+            set y0 [expr {$tier_top - $top}]
+            set tier_bottom [expr {min($tier_bottom, $y0 + $bottom)}]
         } else {
-            set y0 [expr {$y_next - $gap - $top}]
+            if {$tier_top eq ""} {
+                set tier_top [barray::um [dict get $p tops_well_top]]
+            } else {
+                set tier_top [expr {$tier_bottom - $well_gap}]
+            }
+            set y0 [expr {$tier_top - $top}]
+            set tier_bottom [expr {$y0 + $bottom}]
         }
-        set y_next [expr {$y0 + $bottom}]
+        set right [expr {$x0 + [dict get $info width]}]
         dict set placed $name [dict merge $info [dict create x0 $x0 y0 $y0]]
     }
 
@@ -273,98 +416,98 @@ proc bensup_array_draw {{params {}}} {
         label $net c metal3
     }
 
-    # CONTROL BETWEEN BLOCKS
+    # NETS BETWEEN BLOCKS, ONE METAL 3 COLUMN THROUGH EVERY BLOCK THAT HOLDS
+    # THEM, VDDA ON SEVERAL; INPUTS HELD BY ONE BLOCK ON A PAD
     set start [expr {[lindex [barray::range $placed drivers_a] 0] + [barray::um 1.0]}]
-    set links {
-        WL_EN {sequencer drivers_b drivers_a}
-        WL_FOOT {sequencer drivers_b drivers_a}
-        CLAMP {switch sequencer tops_n}
-        HEN {switch sequencer}
-        WLE {drivers_b drivers_a}
-    }
-    foreach {net chain} $links {
-        set ranges {}
-        foreach block $chain {
-            lappend ranges [barray::range $placed $block]
-        }
-        set x [barray::slot used [expr {$net eq "CLAMP" ? [barray::um 2.0] : $start}] $ranges]
-        set ys {}
-        foreach block $chain {
-            set y [barray::track_y $placed $block $net]
-            barray::via2 $x $y
-            lappend ys $y
-        }
-        barray::line $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-        set y [lindex $ys end]
-        set half [barray::um 0.17]
-        if {$net in $ports} {
-            bensup::label_on metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $net
-        } else {
-            box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-            label $net c metal3
-        }
-    }
-
-    # INPUTS ON A PAD OF METAL 3 OVER THEIR TRACK
-    set inputs {PWR_EN sequencer PRE_N tops_p}
-    for {set row 0} {$row < 16} {incr row} {
-        lappend inputs SEL$row [expr {$row < 8 ? "drivers_a" : "drivers_b"}]
-    }
-    foreach {net block} $inputs {
-        set x [barray::slot used [expr {$net eq "PRE_N" ? [barray::um 2.0] : $start}] [list [barray::range $placed $block]]]
-        set y [barray::track_y $placed $block $net]
-        barray::via2 $x $y
-        # long enough for metal 3's least area
-        set half [barray::um 0.17]
-        set long [barray::um 0.375]
-        bensup::paint_box metal3 [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
-        bensup::label_on metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $net
-    }
-
-    # SUPPLIES: VDDA FROM THE SWITCH'S TRACK TO THE COLUMN TOPS' RAIL, VDD
-    # ACROSS THE PMOS RAILS, VSS ACROSS THE NMOS RAILS AND UP TO THE RING
     set lines [dict get $p supply_lines]
-    set ring_y [expr {[barray::um -1.04] + [barray::um 0.17]}]
-    foreach {net stops} {
-        VDDA {{switch track VDDA} {tops_p p}}
-        VDD {{switch p} {sequencer p} {drivers_b p} {drivers_a p}}
-        VSS {{switch n} {sequencer n} {drivers_b n} {drivers_a n} {tops_n n} ring}
-    } {
-        set ranges {}
-        foreach stop $stops {
-            if {$stop ne "ring"} {
-                lappend ranges [barray::range $placed [lindex $stop 0]]
+    dict for {net chain} $holders {
+        if {$net in {VDD VSS} || [dict exists $bitlines $net] || [dict exists $wordlines $net]} {
+            continue
+        }
+        set half [barray::um 0.17]
+        if {[llength $chain] == 1} {
+            if {$net ni $ports} {
+                continue
+            }
+            set block [lindex $chain 0]
+            set x [barray::slot used $start [list [barray::range $placed $block]]]
+            set y [barray::net_y $placed $block $net]
+            barray::via2 $x $y
+            # long enough for metal 3's least area
+            set long [barray::um 0.375]
+            bensup::paint_box metal3 [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
+            bensup::label_on metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $net
+            continue
+        }
+        set count [expr {$net eq "VDDA" ? $lines : 1}]
+        set first 1
+        foreach group [barray::groups $placed $chain] {
+            set ranges [lmap block $group {barray::range $placed $block}]
+            lassign [barray::overlap $ranges] lo hi
+            for {set k 0} {$k < $count} {incr k} {
+                set from [expr {max($start, $lo + ($hi - $lo) * $k / ($count + 1))}]
+                set x [barray::slot used $from $ranges]
+                set ys {}
+                foreach block $group {
+                    set y [barray::net_y $placed $block $net]
+                    barray::via2 $x $y
+                    lappend ys $y
+                }
+                barray::line $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+                if {!$first} {
+                    continue
+                }
+                set first 0
+                set y [lindex $ys end]
+                box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+                label [string map {/ _} $net] c metal3
+                if {$net in $ports} {
+                    port make
+                }
             }
         }
-        # spread the columns over the switch, where the supply current is
-        lassign [barray::range $placed switch] s1 s2
-        for {set k 0} {$k < $lines} {incr k} {
-            set from [expr {max([barray::um 2.0], $s1 + ($s2 - $s1) * ($k + 1) / ($lines + 2))}]
-            set x [barray::slot used $from $ranges]
-            set ys {}
-            foreach stop $stops {
-                if {$stop eq "ring"} {
-                    set y $ring_y
-                } elseif {[lindex $stop 1] eq "track"} {
-                    set y [barray::track_y $placed [lindex $stop 0] [lindex $stop 2]]
-                } else {
-                    set y [barray::rail_y $placed {*}$stop]
+    }
+
+    # SUPPLIES: VDD ACROSS THE RAILS ON VDD, VSS ACROSS THE RAILS ON VSS AND
+    # UP TO THE RING, SPREAD OVER THE SWITCH, WHERE THE SUPPLY CURRENT IS
+    set ring_y [expr {[barray::um -1.04] + [barray::um 0.17]}]
+    foreach net {VDD VSS} {
+        set chain {}
+        dict for {name info} $placed {
+            foreach type {p n} {
+                if {[dict get $info rail_nets $type] eq $net && [dict exists $info rails $type] && $name ni $chain} {
+                    lappend chain $name
                 }
-                barray::via2 $x $y
-                lappend ys $y
             }
-            barray::line $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-            if {$k == 0} {
-                set half [barray::um 0.17]
-                set y [lindex $ys 0]
-                box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-                if {$net in $ports} {
+        }
+        set first 1
+        foreach group [barray::groups $placed $chain] {
+            set ranges [lmap block $group {barray::range $placed $block}]
+            lassign [barray::overlap $ranges] lo hi
+            set count [expr {$first ? $lines : 1}]
+            for {set k 0} {$k < $count} {incr k} {
+                set from [expr {max([barray::um 2.0], $lo + ($hi - $lo) * ($k + 1) / ($count + 2))}]
+                set x [barray::slot used $from $ranges]
+                set ys {}
+                foreach block $group {
+                    set y [barray::net_y $placed $block $net]
+                    barray::via2 $x $y
+                    lappend ys $y
+                }
+                if {$net eq "VSS" && $first} {
+                    barray::via2 $x $ring_y
+                    lappend ys $ring_y
+                }
+                barray::line $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+                if {$first && $k == 0} {
+                    set half [barray::um 0.17]
+                    set y [lindex $ys 0]
+                    box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
                     label $net c metal3
                     port make
-                } else {
-                    label $net c metal3
                 }
             }
+            set first 0
         }
     }
 

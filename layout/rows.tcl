@@ -346,7 +346,8 @@ proc rows_block {name params} {
 
     # HEIGHT OF EACH ROW AND PLACES ALONG THE ROW
     # In a row taller than a device may stand from its rail's taps, a tap
-    # column goes beside every tall device and at least every tap_every.
+    # column goes beside every tall device, and before any device whose far
+    # end would be more than tap_every from the last tap column.
     set tall [rows::u tall_device]
     set every [rows::u tap_every]
     set row_top {n 0 p 0}
@@ -365,7 +366,8 @@ proc rows_block {name params} {
             set x [expr {max($x, [dict get $device at])}]
         }
         set last [dict get $last_tap $type]
-        if {$height > $tall || ([dict get $row_top $type] > $tall && ($last eq "" || $x - $last > $every))} {
+        set span [rows::device_span [bensup::grid_units [dict get $device w] w]]
+        if {$height > $tall || ([dict get $row_top $type] > $tall && ($last eq "" || $x + $span - $last > $every))} {
             lappend places [list tap [expr {$x + [rows::u tap_lead]}] $type]
             dict set last_tap $type $x
             set x [expr {$x + [rows::u tap_lead] + [rows::u tap_column_w] + [bensup::rule diff_spacing]}]
@@ -378,7 +380,11 @@ proc rows_block {name params} {
     set crossing {}
     foreach device $devices {
         set type [dict get $device type]
+        set own [expr {$type eq "p" ? $p_rail : $n_rail}]
         set other [expr {$type eq "p" ? $n_rail : $p_rail}]
+        if {$own eq $other} {
+            continue
+        }
         foreach key {d g s} {
             if {[dict get $device $key] eq $other && [dict get $has [expr {$type eq "p" ? "n" : "p"}]] == 0} {
                 error "rows: $name: [dict get $device inst] needs $other, which no row of this block carries"
@@ -525,7 +531,8 @@ proc rows_block {name params} {
         set ty [dict get $track_y $net]
         bensup::paint_box metal2 $a [expr {$ty - $half}] $b [expr {$ty + $half}]
         if {$net in $ports || [dict exists $reaches $net]} {
-            bensup::label_on metal2 $a [expr {$ty - $half}] $b [expr {$ty + $half}] $net
+            # Magic takes no "/" in a label; an inner net of the schematic is named with "_"
+            bensup::label_on metal2 $a [expr {$ty - $half}] $b [expr {$ty + $half}] [string map {/ _} $net]
         } elseif {[dict exists $params names] && [dict exists [dict get $params names] $net]} {
             box values $a [expr {$ty - $half}] $b [expr {$ty + $half}]
             label [dict get $params names $net] c metal2
@@ -534,9 +541,9 @@ proc rows_block {name params} {
     foreach type {p n} {
         if {[dict exists $rails $type]} {
             set net [expr {$type eq "p" ? $p_rail : $n_rail}]
-            bensup::label_on metal2 0 [lindex [dict get $rails $type] 0] $width [lindex [dict get $rails $type] 1] $net
+            bensup::label_on metal2 0 [lindex [dict get $rails $type] 0] $width [lindex [dict get $rails $type] 1] [string map {/ _} $net]
         }
     }
     bensup::save_cell $name [dict get $params outdir]
-    return [dict create width $width tracks $track_y rails $rails channel $channel]
+    return [dict create width $width tracks $track_y rails $rails channel $channel rail_nets [dict create p $p_rail n $n_rail]]
 }
