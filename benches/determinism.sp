@@ -37,17 +37,25 @@ let v_pause = vlo - 0.05
 let v_half = vlo / 2
 let t_fine = tfine
 let t_coarse = 5n
-let coarse = floor(t_pu / t_coarse + 0.5) + 1
+* The first edge's corners run on through the off time: with steps of
+* up to 145 ns there, trapezoidal ringing of -+6 mV on VDDA, from one time point to
+* the next, was still there when PWR_EN rose again.
+let coarse = vector(2)
+let coarse[0] = floor((starts[1] - starts[0]) / t_coarse - 0.5) + 1
+let coarse[1] = floor(t_pu / t_coarse + 0.5) + 1
+let corners_all = coarse[0] + coarse[1]
 let fine_first = vector(2)
 let fine_last = vector(2)
 
 * COARSE BREAKPOINTS, 5 NS FROM EACH PWR_EN EDGE
-let corners = vector(4 * coarse) * 0
+let corners = vector(2 * corners_all) * 0
+let count = 0
 let edge = 0
 while edge < 2
   let point = 0
-  while point < coarse
-    let corners[2 * (edge * coarse + point)] = starts[edge] + point * t_coarse
+  while point < coarse[edge]
+    let corners[2 * count] = starts[edge] + point * t_coarse
+    let count = count + 1
     let point = point + 1
   end
   let edge = edge + 1
@@ -105,12 +113,12 @@ while edge < 2
   let fine = floor((1.5 * (v_hi - v_lo) / slope + 50n) / t_fine)
   let fine_first[edge] = kept * t_coarse
   let fine_last[edge] = kept * t_coarse + fine * t_fine
-  let corners = vector(4 * coarse + 2 * fine) * 0
+  let corners = vector(2 * (corners_all + fine)) * 0
   let count = 0
   let later = edge
   while later < 2
     let point = 0
-    while point < coarse
+    while point < coarse[later]
       let at = starts[later] + point * t_coarse
       if (later gt edge) | (point le kept) | (at gt start + fine_last[edge])
         let corners[2 * count] = at
