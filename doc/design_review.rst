@@ -89,7 +89,7 @@ A second review read the plan and the specification and raised four cases withou
      - Enrolled at 27 C with a 1 us ramp, a die restarted at 125 C with a 100 us ramp differs in 21.9 % of its bits before any device noise (29.3 % for the cell without diffusion geometry), and 10 us gives 18.8 %. At -40 C and 27 C no ramp from 100 ns to 100 us exceeds 6.2 %.
      - high
      - A ramp limit near 1 us is not usable on a microcontroller supply, so the plan was changed: the array gets its own supply switch and ramp, driven by PWR_EN. The change was reviewed (DR11 to DR17 below).
-     - Ramp-time study in runs/ (ramp-time study deck in benches/study). Not built yet: the ramp rows at both ends of a permitted range.
+     - Ramp-time study in runs/ (ramp-time study deck in benches/study). The array ramp restart study on the schematic of bensup_array, the determinism bench run on two dies without noise: enrolled at 27 C, 1.8 V and restarted after VDD had ramped over 100 us with PWR_EN low, the dies differ in 8.59 to 14.84 % at 125 C (1.62, 1.8 and 1.98 V) and 0.78 to 2.73 % at -40 C (1.62 and 1.98 V), against 21.9 and 6.2 % for die j of the ramp-time study and 1.56 to 3.12 % for ideal linear ramps of 500 ns and 1 us in the array ramp study (array ramp restart report in runs/). Not built yet: the ramp rows at both ends of a permitted range.
    * - 3
      - Before the ramp each storage node holds thermal noise of sqrt(kT/C), 1.38 mV rms differential at -40 C for the extracted node of 2.74 fF. The node time constant at -40 C is 52 ms at VDD = 0 and 11 us at 0.8 V, so this charge is still there when the cell decides, and a trnoise source that starts at zero cannot build it in time. At 125 C the node forgets it within about 150 ns.
      - medium
@@ -139,7 +139,7 @@ The plan gave the array its own supply switch, clamp and clear after cases 1 and
      - Wordlines and clamps released on one PWR_EN edge kicked VDDA, the bitlines and the storage nodes to about -0.4 V. With the release ordered, the start of the header gate drive still pulled VDDA to -0.44 V at tt, 27 C and -0.58 V at ss, -40 C, and power-down drove the gate to -0.79 V with the clamp on.
      - high
      - The tile orders release and power-down, and the gate drive must not pull VDDA below VSS. No node of the array may fall below -0.1 V during a power-up, and VDDA must rise monotonically.
-     - The supply bench on the schematic of bensup_array (array power-up report in runs/), tt, ss and ff at -40 and 125 C, 1.62 and 1.98 V: the most negative VDDA, bitline or storage node is -63.0 mV at worst (own row array_clean), after the wordline fall was slowed (a fall of about 1 ns put -237 mV on every storage node); VDDA is not monotonic: it steps back by 9 to 516 mV in all while the cells decide (own row array_monotonic, missed); peak VDD current at power-down 0.21 to 0.58 mA. Not built yet: the layout, and the repeat power-up without noise.
+     - The supply bench on the schematic of bensup_array (array power-up report in runs/), tt, ss and ff at -40 and 125 C, 1.62 and 1.98 V: the most negative VDDA, bitline or storage node is -63.0 mV at worst (own row array_clean), after the wordline fall was slowed (a fall of about 1 ns put -237 mV on every storage node); VDDA is not monotonic: it steps back by 9 to 516 mV in all while the cells decide (own row array_monotonic, missed); peak VDD current at power-down 0.21 to 0.58 mA. The repeat power-up without noise, after 1 us with PWR_EN low (determinism bench, own row array_determinism at tt, 1.8 V, 27 C): 0 bits of 256 differ on die 1 and 1 bit on die 2, so the row is missed; at -40 C, 1.98 V, the fastest ramp, 13 and 10 bits differ (array ramp restart report in runs/). Not built yet: the layout.
    * - DR16
      - With PWR_EN low and VDD ramped over 1 ms at ff, 125 C, VDDA reached 68.7 mV while VDD was 0.14 V and the clamp driver had no supply.
      - medium

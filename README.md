@@ -35,6 +35,8 @@ Built so far:
 | noise bench | each trnoise source against `.noise` at three static supplies of the decision window, inverter at its trip point, in one measuring band; run through `benches/noise_run.sh`, which gives the deck the sizing of its process | noise_match met at tt, ss and ff: 18 values from 0.924 to 1.046 (at least 0.8, at most 1.25); the noise_scaled fault (one source at ten times) is listed to fail it (noise sizing report in runs/) |
 | kT/C bench | a known 3 mV injected through the kT/C pulse at a supply of 0.1 V, and two power-ups of one run | the project's rows ktc_injection met (1.1 to 1.8 % against at most 5 %) and ktc_fresh_draws met at tt, ss and ff (same report) |
 | supply bench | `benches/supply.sp`: VDD ramped over 1 ms with PWR_EN low, then a power-up and a power-down of bensup_array; prints the rise time of VDDA, the most negative array node, the falls of VDDA, the largest VDDA during the VDD ramp and the peak VDD current at power-down | rows array_ramp, array_off, array_clean and array_monotonic (same report) |
+| determinism bench | `benches/determinism.sp`: VDD ramped with PWR_EN low, then two power-ups of bensup_array in one run without noise, with PWR_EN low for 1 us between them; steps of 0.1 ns in the decision window, placed from a pause below it; prints the bits of both power-ups and the bits that differ | row array_determinism (array ramp restart report in runs/) |
+| array ramp restart study | the determinism bench run by `benches/study/array_restart_runs.sh`: two dies enrolled at 27 C, 1.8 V, restarted at 125 C, 1.8 V and at -40 and 125 C, 1.62 and 1.98 V after a 100 us VDD ramp with PWR_EN low, FHD by `benches/study/array_bits.py`, outside CI | 8.59 to 14.84 % FHD at 125 C (worst at 1.62 V), against 21.9 % for die j of the ramp-time study; 0.39 to 2.73 % at 27 C and -40 C; no noise (array ramp restart report in runs/) |
 | decision bench | DOUT delay for a 20 mV input, on no row | 1.11 ns rising, 1.21 ns falling at ss, 1.4 V, 125 C, extracted (signoff sim, same report) |
 | PUF static noise margin model | `model/psnm.py` with its device table fitted at tt, ss and ff | not a signoff item, checked by its own tests |
 
@@ -47,7 +49,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A
 | command | does |
 | --- | --- |
 | `make signoff` | the main job: installs `requirements.txt`, builds every layout from its generator into `build/`, then runs `signoff run signoff/bensup.toml` |
-| `make test` | the tests: installs `requirements.txt`, runs the generator, edge dummy, tiler, tool, geometry bench, noise instance, bensup_array netlist, model, model bin, square finder, offset search, staircase, history, coupling, array capacitance, run table, noise sizing, noise runner (with the hand check of an RC node) and CI budget tests, then `make signoff` |
+| `make test` | the tests: installs `requirements.txt`, runs the generator, edge dummy, tiler, tool, geometry bench, noise instance, bensup_array netlist, model, model bin, square finder, offset search, staircase, history, coupling, array capacitance, run table, noise sizing, noise runner (with the hand check of an RC node), restart run script and CI budget tests, then `make signoff` |
 | `make model-params` | refits the model's device table `model/device_params.csv` from ngspice sweeps |
 | `make sensitivity` | the model's sensitivity study, written to `runs/sensitivity.csv` and `runs/critical_points.csv` |
 
