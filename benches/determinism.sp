@@ -37,8 +37,8 @@ let v_pause = vlo - 0.05
 let v_half = vlo / 2
 let t_fine = tfine
 let t_coarse = 5n
-* The first edge's corners run on through the off time: with steps of
-* up to 145 ns there, trapezoidal ringing of -+6 mV on VDDA, from one time point to
+* The first edge's corners run on through the off time. With steps of up to
+* 145 ns there, trapezoidal ringing of -+6 mV on VDDA, from one time point to
 * the next, was still there when PWR_EN rose again.
 let coarse = vector(2)
 let coarse[0] = floor((starts[1] - starts[0]) / t_coarse - 0.5) + 1
