@@ -1,6 +1,7 @@
 import csv
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -75,7 +76,7 @@ def measure(run_folder, spice_folder, label):
         load_s, _, _ = run(scratch, "load.sp")
         _, peak_mb, text = run(scratch, "run.sp")
     return {"label": label, "load_s": f"{load_s:.1f}", "powerup_s": f"{last_pass_seconds(text):.1f}",
-            "peak_mb": f"{peak_mb:.0f}", "command": " ".join(["python3", "benches/bench_timing.py", *sys.argv[1:]])}
+            "peak_mb": f"{peak_mb:.0f}", "command": shlex.join(["python3", "benches/bench_timing.py", str(run_folder), str(spice_folder), label])}
 
 
 def main(argv):

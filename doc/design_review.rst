@@ -89,7 +89,7 @@ A second review read the plan and the specification and raised four cases withou
      - Enrolled at 27 C with a 1 us ramp, a die restarted at 125 C with a 100 us ramp differs in 21.9 % of its bits before any device noise (29.3 % for the cell without diffusion geometry), and 10 us gives 18.8 %. At -40 C and 27 C no ramp from 100 ns to 100 us exceeds 6.2 %.
      - high
      - A ramp limit near 1 us is not usable on a microcontroller supply, so the plan was changed: the array gets its own supply switch and ramp, driven by PWR_EN. The change was reviewed (DR11 to DR17 below).
-     - Ramp-time study in runs/ (ramp-time study deck in benches/study). The array ramp restart study on the schematic of bensup_array, the determinism bench run on two dies without noise: enrolled at 27 C, 1.8 V and restarted after VDD had ramped over 100 us with PWR_EN low, the dies differ in 8.59 to 14.84 % at 125 C (1.62, 1.8 and 1.98 V) and 0.78 to 2.73 % at -40 C (1.62 and 1.98 V), against 21.9 and 6.2 % for die j of the ramp-time study and 1.56 to 3.12 % for ideal linear ramps of 500 ns and 1 us in the array ramp study (array ramp restart report in runs/). Not built yet: the ramp rows at both ends of a permitted range.
+     - Ramp-time study in runs/ (ramp-time study deck in benches/study). The array ramp restart study on the extracted bensup_array, the determinism bench run on two dies without noise: enrolled at 27 C, 1.8 V and restarted after VDD had ramped over 100 us with PWR_EN low, the dies differ in 9.38 to 12.89 % at 125 C (1.62, 1.8 and 1.98 V) and 0.39 to 3.52 % at -40 C (1.62 and 1.98 V), against 21.9 and 6.2 % for die j of the ramp-time study and 1.56 to 3.12 % for ideal linear ramps of 500 ns and 1 us in the array ramp study; the first switch on the schematic gave 8.59 to 14.84 % and 0.78 to 2.73 % (array ramp restart report in runs/). What decides the hot bits is not found. Not built yet: the ramp rows at both ends of a permitted range.
    * - 3
      - Before the ramp each storage node holds thermal noise of sqrt(kT/C), 1.38 mV rms differential at -40 C for the extracted node of 2.74 fF. The node time constant at -40 C is 52 ms at VDD = 0 and 11 us at 0.8 V, so this charge is still there when the cell decides, and a trnoise source that starts at zero cannot build it in time. At 125 C the node forgets it within about 150 ns.
      - medium
@@ -134,22 +134,22 @@ The plan gave the array its own supply switch, clamp and clear after cases 1 and
      - The budget adds up to 209 core-minutes, or 105 minutes on two cores. Start-up runs take 133 of them and would need about 22 s a run against a measured 39 to 57 s.
      - high
      - The dies bench powers each tile up once, the clear bench reuses its own enrollment, and the start-up rows go on only after make bench has priced the whole run. The limit that must hold is 60 minutes on the machine that runs CI. No locked row or sample is cut.
-     - Not built yet: runs/bench.csv and the CI job timed end to end with its core count.
+     - runs/bench.csv holds its first line, one power-up of the extracted bensup_array at the chosen step, tt, 27 C, 1.8 V: 5.8 s to load, 134.6 s for the power-up, 2145 MB at peak (step convergence report in runs/). Not built yet: the tile's lines, the budget table and the CI job timed end to end with its core count.
    * - DR15
      - Wordlines and clamps released on one PWR_EN edge kicked VDDA, the bitlines and the storage nodes to about -0.4 V. With the release ordered, the start of the header gate drive still pulled VDDA to -0.44 V at tt, 27 C and -0.58 V at ss, -40 C, and power-down drove the gate to -0.79 V with the clamp on.
      - high
      - The tile orders release and power-down, and the gate drive must not pull VDDA below VSS. No node of the array may fall below -0.1 V during a power-up, and VDDA must rise monotonically.
-     - The supply bench on the schematic of bensup_array (array power-up report in runs/), tt, ss and ff at -40 and 125 C, 1.62 and 1.98 V: the most negative VDDA, bitline or storage node is -63.0 mV at worst (own row array_clean), after the wordline fall was slowed (a fall of about 1 ns put -237 mV on every storage node); VDDA is not monotonic: it steps back by 9 to 516 mV in all while the cells decide (own row array_monotonic, missed); peak VDD current at power-down 0.21 to 0.58 mA. The repeat power-up without noise, after 1 us with PWR_EN low (determinism bench, own row array_determinism at tt, 1.8 V, 27 C): 0 bits of 256 differ on die 1 and 1 bit on die 2, so the row is missed; at -40 C, 1.98 V, the fastest ramp, 13 and 10 bits differ (array ramp restart report in runs/). Not built yet: the layout.
+     - The supply bench on the extracted bensup_array (array power-up report in runs/), tt, ss and ff at -40 and 125 C, 1.62 and 1.98 V, with the switch that ramps VDDA on a reference and holds the clamp until the header conducts: the most negative VDDA, bitline or storage node is -88.3 mV at worst (own row array_clean, met; -60.0 mV on the schematic); VDDA is not monotonic: it steps back by 17.1 to 270.5 mV in all while the cells decide (own row array_monotonic, missed; the bench's identical cells decide together); the release order holds with 15 ns at least between the wordlines down and the clamps off; peak VDD current at power-down 0.31 to 0.82 mA. The repeat power-up without noise, after 1 us with PWR_EN low (determinism bench, own row array_determinism at tt, 1.8 V, 27 C): 3 bits of 256 differ on die 1 and none on die 2, so the row is missed; at -40 C up to 10 bits differ (array ramp restart report in runs/). The first switch on the schematic gave -63.0 mV, 9 to 516 mV of falls, and 0 and 1 bits.
    * - DR16
      - With PWR_EN low and VDD ramped over 1 ms at ff, 125 C, VDDA reached 68.7 mV while VDD was 0.14 V and the clamp driver had no supply.
      - medium
      - The own row array_off judges the state at the end of the VDD ramp: VDDA, every bitline and every storage node within 1 mV of VSS at -40 C and 125 C. The largest VDDA during the ramp is printed beside it.
-     - The supply bench on the schematic of bensup_array, 1 ms VDD ramp with PWR_EN low: at most 0.019 mV on VDDA, every bitline and every storage node at the end of the ramp at tt, ss and ff, -40 and 125 C, 1.62 and 1.98 V (own row array_off); VDDA reached at most 84 mV during the ramp (ss, -40 C, 1.98 V).
+     - The supply bench on the extracted bensup_array, 1 ms VDD ramp with PWR_EN low: at most 0.022 mV on VDDA, every bitline and every storage node at the end of the ramp at tt, ss and ff, -40 and 125 C, 1.62 and 1.98 V (own row array_off, met); VDDA reached at most 198 mV during the ramp (ss, -40 C, 1.98 V), against 84 mV with the first switch on the schematic (array power-up report in runs/).
    * - DR17
      - In the ordered prototype the enrollment of 64 cells changed by 5 to 9 bits between steps of 1, 0.2 and 0.1 ns, restarts at -40 C differed by 11 to 22 % without noise, and ss, -40 C, 1.62 V stopped with "timestep too small".
      - high
      - An array ramp study on the extracted 16x16 core sweeps linear VDDA ramps from 200 ns to 5 us at the four supply and temperature points, counts the marginal cells apart from the FHD, and sets the window of t_ramp and the step settings. The switch is sized to stay in that window.
-     - The array ramp study on the extracted 16x16 array core, two dies, no noise (in runs/): worst restart FHD 7.0 % at 200 ns, 2.3 % at 500 ns, 3.1 % at 1 us, 5.5 % at 2 us and 15.6 % at 5 us; the window of t_ramp is 500 ns to 1 us, with steps of at most 0.1 ns inside the decision window and 5 ns outside; 4 marginal cells at 1 us and 0.1 ns, 3 to 7 a die between trapezoidal and gear at 300 ns. The supply bench row array_ramp on the schematic of bensup_array: 306 to 1352 ns against 400 to 800 ns, missed at 5 of 12 points (array power-up report in runs/).
+     - The array ramp study on the extracted 16x16 array core, two dies, no noise (in runs/): worst restart FHD 7.0 % at 200 ns, 2.3 % at 500 ns, 3.1 % at 1 us, 5.5 % at 2 us and 15.6 % at 5 us; the window of t_ramp is 500 ns to 1 us, with steps of at most 0.1 ns inside the decision window and 5 ns outside; 4 marginal cells at 1 us and 0.1 ns, 3 to 7 a die between trapezoidal and gear at 300 ns. The supply bench row array_ramp on the extracted bensup_array: 457 to 704 ns against 400 to 800 ns, met at all 12 points (array power-up report in runs/). The step convergence check on the extracted bensup_array with mismatch, two dies at tt, 27 C, 1.8 V and ff, -40 C, 1.98 V: no cell differs between 0.1 ns and 0.05 ns in the decision window (step convergence report in runs/).
 
 Later findings
 --------------
@@ -179,7 +179,7 @@ Findings raised after design work started, each with its failing case on the ext
      - bitcell_probe drawn 17x17 and extracted with R and C took 447 s for one 1.3 us ramp at 1 ns steps, against 41 s with C only and 26 s as a schematic.
      - high
      - The array core and the tile are extracted with C only, and every start-up, dies, ramp-study and window figure comes from that netlist. bitcell_probe, latch_pair and sense_amp keep R and C. R and C of the tile are simulated again in a second configuration outside CI.
-     - Not built yet: the array ramp study, with one die at 1 us and at the fastest cold ramp on C only against R and C without noise, and the tile's R and C comparison (two dies at enrollment and at the worst restart point, the pattern test and the bitline bench). The 17x17 study of runs/probe17_startup.md used C only (signoff/probe17.toml).
+     - bensup_array is extracted with C only like the array core, and its supply, determinism and step convergence runs use that netlist. Not built yet: the array ramp study, with one die at 1 us and at the fastest cold ramp on C only against R and C without noise, and the tile's R and C comparison (two dies at enrollment and at the worst restart point, the pattern test and the bitline bench). The 17x17 study of runs/probe17_startup.md used C only (signoff/probe17.toml).
    * - DR21
      - The staircase held SAE low for 1.6 ns between comparisons and always approached the flip from the 0 side. On the extracted sense_amp at 1.62 V, -40 C it read 2.1 to 4.4 mV above the search on 6 samples at sf and 1.5 to 3.4 mV above at ss; with a 12 ns period it read within 0.8 mV of the search.
      - high

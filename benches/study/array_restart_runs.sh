@@ -2,7 +2,7 @@
 # From the top of the tree:
 #   sh benches/study/array_restart_runs.sh TEMP VDD TVDD [THOLD] > LOG
 # for example: sh benches/study/array_restart_runs.sh 125 1.8 1e-4
-# Two dies (samples 1 and 2, tt) of bensup_array on its schematic, two
+# Two dies (samples 1 and 2, tt) of the extracted bensup_array, two
 # power-ups each by the determinism bench: VDD ramps over TVDD with PWR_EN
 # low, and PWR_EN rises THOLD later (100 ns unless given). The runs go to
 # $OUT/t<TEMP>_v<VDD>_r<TVDD>[_h<THOLD>] (OUT is build/array_restart unless
@@ -11,6 +11,8 @@
 # (array ramp study), interpolated in log(t_ramp) to the 10 to 90 % rise of
 # VDDA that the supply bench measured at tt at that point (t_ramp = rise / 0.8),
 # 0.1 V lower and 0.05 V higher. At 125 C, 1.8 V it spans both supplies.
+# The rises were the first switch's; the reference-ramp switch's are within
+# 130 ns of them, which moves the windows by less than 30 mV.
 set -e
 if [ $# -lt 3 ] || [ $# -gt 4 ]; then
     echo "usage: array_restart_runs.sh TEMP VDD TVDD [THOLD]" >&2

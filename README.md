@@ -16,7 +16,7 @@ Built so far:
 | edge_dummy | the bitcell with its access gates on VSS and the wordline passing through unconnected, schematic, Magic Tcl generator | inside array_core |
 | tiler | `tools/tile.tcl`: arrays of 1x1 to 16x16 bitcells with a dummy on every side in a tap ring, the latch-up reach along the well strips checked against 15 um and a strap row placed where the ring does not reach | its own tests (`tests/test_tile.tcl`) |
 | array_core | 16x16 bitcells, dummy rows of edge dummies and dummy columns of tied-off bitcells, tap ring, built by the tiler; netlist typed by `cells/array_netlist.tcl` | drc, lvs, pex (C only) |
-| bensup_array | schematic only: the array core on VDDA with the supply switch (PMOS header whose gate an error amplifier drives so that VDDA follows a reference ramp, NMOS clamp), the release sequencer, sixteen wordline drivers and sixteen column tops (precharge from VDDA, bitline clamps), typed by `cells/bensup_array_netlist.tcl`; no layout yet | its own rows on the schematic at tt, ss and ff on the supply and temperature grid: array_off, array_clean and array_ramp met (503 to 715 ns against 400 to 800 ns), array_monotonic missed (36 to 371 mV: VDDA steps back while the 256 identical cells decide together) (array power-up report in runs/) |
+| bensup_array | the array core on VDDA with the supply switch (PMOS header whose gate an error amplifier drives so that VDDA follows a reference ramp, NMOS clamp), the release sequencer, sixteen wordline drivers with one shared foot and sixteen column tops (precharge from VDDA, bitline clamps); schematic typed by `cells/bensup_array_netlist.tcl`, layout generated from that schematic by `layout/bensup_array.tcl` on the row generator `layout/rows.tcl` | drc, lvs, pex (C only); its own rows on the extracted array at tt, ss and ff on the supply and temperature grid: array_ramp (457 to 704 ns against 400 to 800 ns), array_off and array_clean met, array_monotonic missed (17 to 271 mV: VDDA steps back while the 256 identical cells decide together) (array power-up report in runs/); array_determinism missed at tt, 1.8 V, 27 C: the second power-up of a run differs from the first in 3 bits on die 1 and none on die 2 (array ramp restart report in runs/) |
 | bitcell_probe | 3x3 bitcells in their tap ring, centre cell's Q and QB as ports, built by the tiler with no dummies | drc, lvs, pex |
 | snm bench | read butterfly of two extracted bitcell_probe copies, a gear ramp, largest square by `benches/snm_square.py` | read_snm met: 247 mV mean minus 3 sigma at ss, 1.4 V, -40 C (at least 40 mV) |
 | crossings | snm and offset at ss with low and ff with high R and C, fs and sf, -40 and 125 C, by `signoff sim signoff/crossings.toml` outside CI | both rows met at every crossing: read SNM 146 mV worst (sf, 125 C), offset sigma 4.99 mV worst (crossings report in runs/) |
@@ -49,7 +49,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A
 | command | does |
 | --- | --- |
 | `make signoff` | the main job: installs `requirements.txt`, builds every layout from its generator into `build/`, then runs `signoff run signoff/bensup.toml` |
-| `make test` | the tests: installs `requirements.txt`, runs the generator, edge dummy, tiler, tool, geometry bench, noise instance, bensup_array netlist, model, model bin, square finder, offset search, staircase, history, coupling, array capacitance, run table, noise sizing, noise runner (with the hand check of an RC node), restart run script and CI budget tests, then `make signoff` |
+| `make test` | the tests: installs `requirements.txt`, runs the generator, edge dummy, tiler, row generator, tool, geometry bench, noise instance, bensup_array netlist, model, model bin, square finder, offset search, staircase, history, coupling, array capacitance, run table, noise sizing, noise runner (with the hand check of an RC node), array restart run script, bench timing and CI budget tests, then `make signoff` |
 | `make model-params` | refits the model's device table `model/device_params.csv` from ngspice sweeps |
 | `make sensitivity` | the model's sensitivity study, written to `runs/sensitivity.csv` and `runs/critical_points.csv` |
 
@@ -60,7 +60,7 @@ The tools are Magic, Netgen, KLayout, ngspice, Python 3 with pip and the sky130A
 | folder | contents |
 | --- | --- |
 | cells/ | SPICE schematics, written by hand, except `array_core.spice` and `bitcell_probe.spice`, which `cells/array_netlist.tcl` types out, and `bensup_array.spice`, which `cells/bensup_array_netlist.tcl` types out |
-| layout/ | Magic Tcl generators, one file per cell, shared rules and helpers in `common.tcl`, `build.tcl` run by `make` |
+| layout/ | Magic Tcl generators, one file per cell, shared rules and helpers in `common.tcl`, the row generator `rows.tcl` with its schematic reader `netlist.tcl`, which lays out bensup_array's periphery from its schematic, `build.tcl` run by `make` |
 | tools/ | the array tiler `tile.tcl`; helpers: `kit_header.tcl` writes the kit's model include list for our own decks; `ci_budget.sh` and `retime.sh` count and time the runs of a signoff run |
 | model/ | the PUF static noise margin model, its ngspice decks, the fit and the generated device table |
 | benches/ | ngspice decks and their post scripts, the geometry bench (Magic Tcl); `benches/noise/` holds the noise subcircuits and their generated sizing and instance files; `benches/study/` holds decks, run scripts and bit counters of studies outside sign-off, such as the array ramp study (`signoff/array_study.toml`) |

@@ -196,3 +196,51 @@ Meeting 1 mV takes a source of about 10 ohm during the decision, which a PMOS he
 - A small-signal loop analysis. Stability was judged in the transients only (above).
 - The start-up of the reference on VDD ramps other than the bench's 1 ms, and on a VDD that dips while PWR_EN is low.
 - A second power-up after a clear, reads through the powered array (the loop's answer to the precharge current on VDDA), and the sf and fs corners.
+
+## Layout and the rows on the extracted array
+
+The layout of bensup_array is generated from its schematic by `layout/bensup_array.tcl`. The array core is the tiler's, unchanged. Every other device is drawn by `layout/rows.tcl`, which places the devices of a block one beside the other, PMOS above a routing channel and NMOS below it, each standing with its gate across a vertical strip of diffusion, so that a long gate makes a row taller and not wider. Each terminal drops on a metal 1 column of its own to its net's metal 2 track in the channel, or rises to the row's rail. A net that two blocks share is a port of both, and the blocks meet on metal 3 columns; the wordlines climb the array's left side on metal 3 in a staircase, so that no two cross, and enter the array through a via stack in the left dummy column. The column tops' rail is VDDA, on the ring's VDD bus, and their n-well joins the array's well strips. Where a row is taller than 10 um (the long devices), a tap column stands beside every tall device and before any device whose far end would lie more than 10 um from the last one.
+
+| block | devices | size |
+| --- | --- | --- |
+| array core | 1944 (256 cells, 68 dummies) | 87.1 x 25.9 um |
+| column tops, PMOS (rail VDDA) | 48 | 92.7 x 4.6 um |
+| column tops, bitline clamps | 32 | 80.6 x 3.1 um |
+| wordline drivers 0 to 7, 8 to 15 | 56 each | 101.9 x 12.8 um, 101.9 x 13.2 um |
+| release sequencer and the drivers' shared foot | 33 | 93.4 x 48.9 um |
+| supply switch, two blocks | 64 | 136.0 x 48.4 um, 120.0 x 31.8 um |
+| the switch's capacitors in n-wells on VDDA, on G and on VSS | 1 each | 9.6 x 4.2 um at most |
+| bensup_array | 2236 | 136.0 x 202.8 um, 27582 um2 |
+
+The periphery is twelve times the array core's area. Most of it is rows made tall by a few long devices (0.5 x 20 um and 8 x 20 um) next to short ones, and the switch's 64 devices at one device per column. Two changes made it smaller while it was drawn: the sixteen 0.5 x 20 um pull-downs of the wordline drivers became one 8 x 20 um foot that the drivers share (`cells/wl_driver.spice`), which at power-up sinks the same current from the sixteen wordlines together and lets one wordline fall quickly after a read; and the drivers went into two blocks of eight. signoff's drc, lvs and pex (C only, as the array core, design review DR20) pass.
+
+On the extracted array the switch ramped 3 to 13 % faster than on the schematic at eleven points and 27 % faster at ff, 125 C, 1.98 V, which came out at 393 ns, under the 400 ns limit (`signoff sim signoff/bensup.toml supply --at vdd=1.62,1.98 --at temp=-40,125 -j 4`, extracted). We widened the ramp capacitors from 5.4 and 2.7 um to 6.2 and 3.1 um (attempt 12), about 12 % more charge on REF, and ran the grid again (12 runs in 14 minutes, 4 at a time, about 5 minutes a run with KLU). We did not trace why the extracted switch ramps faster.
+
+| corner | temp | VDD | rise 10 to 90 % (ns) | PWR_EN to 10 % (ns) | VDDA falls, added up (mV) | most negative node (mV) | largest at the end of the VDD ramp (mV) | VDDA during the VDD ramp, largest (mV) | wordlines down (ns) | clamps off after (ns) | gate drive after (ns) | clamps on after header off (ns) | wordlines up after (ns) | VDDA then (mV) | peak VDD current at power-down (mA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -40 C | 1.62 V | 611 | 957 | 201.5 | -85.6 | 0.020 | 168.3 | 54 | 35 | 86 | 207 | 216 | 6.75 | 0.57 |
+| tt | -40 C | 1.98 V | 579 | 683 | 270.5 | -85.7 | 0.015 | 170.2 | 39 | 22 | 59 | 96 | 107 | -9.68 | 0.74 |
+| tt | 125 C | 1.62 V | 605 | 712 | 26.9 | -48.2 | 0.004 | 4.9 | 85 | 45 | 128 | 208 | 225 | 14.74 | 0.39 |
+| tt | 125 C | 1.98 V | 603 | 551 | 24.6 | -45.3 | 0.004 | 5.2 | 68 | 34 | 100 | 128 | 143 | 2.38 | 0.60 |
+| ss | -40 C | 1.62 V | 700 | 1097 | 252.7 | -86.4 | 0.022 | 197.2 | 58 | 53 | 108 | 240 | 250 | 9.15 | 0.41 |
+| ss | -40 C | 1.98 V | 632 | 769 | 225.6 | -88.3 | 0.015 | 198.4 | 42 | 29 | 69 | 106 | 118 | 8.24 | 0.65 |
+| ss | 125 C | 1.62 V | 660 | 828 | 30.9 | -50.8 | 0.011 | 5.8 | 87 | 64 | 146 | 223 | 243 | 0.91 | 0.31 |
+| ss | 125 C | 1.98 V | 704 | 636 | 36.4 | -54.1 | 0.009 | 6.7 | 70 | 45 | 113 | 137 | 155 | 22.72 | 0.50 |
+| ff | -40 C | 1.62 V | 547 | 843 | 202.3 | -81.3 | 0.019 | 144.5 | 50 | 24 | 72 | 189 | 199 | 0.25 | 0.57 |
+| ff | -40 C | 1.98 V | 526 | 608 | 182.5 | -80.1 | 0.014 | 147.2 | 38 | 15 | 52 | 89 | 99 | 0.24 | 0.82 |
+| ff | 125 C | 1.62 V | 548 | 608 | 17.9 | -46.2 | 0.003 | 3.6 | 86 | 29 | 114 | 195 | 212 | 4.03 | 0.42 |
+| ff | 125 C | 1.98 V | 457 | 470 | 17.1 | -46.2 | 0.003 | 3.5 | 70 | 21 | 91 | 120 | 133 | 18.11 | 0.60 |
+
+| row | limit | extracted bensup_array |
+| --- | --- | --- |
+| array_ramp | 400 to 800 ns | met at all 12 points: 457 ns (ff, 125 C, 1.98 V) to 704 ns (ss, 125 C, 1.98 V) |
+| array_off | at most 1 mV | met at all 12: 0.022 mV at most |
+| array_clean | at least -100 mV | met at all 12: -88.3 mV at worst (ss, -40 C, 1.98 V) |
+| array_monotonic | at most 1 mV | missed at all 12: 17.1 to 270.5 mV, the cells' decision as on the schematic |
+
+- The release order holds at every point on the layout, with less margin than on the schematic: at ff, -40 C, 1.98 V the clamps release 15 ns after the wordlines are down (26 ns on the schematic) and the gate drive starts 52 ns after that; the clamps turn on 89 ns or more after the header is off and the wordlines rise 99 ns or more after that. VDDA is within 22.7 mV of VSS when the wordlines rise (ss, 125 C, 1.98 V).
+- The most negative node is 25 to 30 mV lower on the layout at -40 C than on the schematic (-88.3 against -60.0 mV at worst). It is still inside the row, with 11.7 mV to spare; we did not trace which coupling adds it.
+- VDDA rises to 198 mV during the 1 ms VDD ramp with PWR_EN low at ss, -40 C (84 mV with the first switch on the schematic, 65 mV with this one at tt, 27 C on the schematic). The clamp and the sequencer have no valid supply in the first part of the ramp. No row judges this figure (design review DR16); array_off, at the end of the ramp, holds.
+- A run of an earlier layout with the first switch, at the 12 points, gave rises of 564 to 2951 ns and a most negative node of -103 mV at ff, -40 C, 1.98 V, where G's fall pulled the floating VDDA down through the header's own gate-drain capacitance; the switch above holds the clamp until the header conducts, which removed it.
+
+Not run on the layout: sf and fs, R and C extraction (the rows use C only), and mismatch in the supply bench.

@@ -2,9 +2,55 @@
 
 The array got its own supply switch because of one case of the ramp-time study: a die enrolled at 27 C with a 1 us supply ramp and restarted at 125 C after a 100 us ramp differed in 21.9 % of its bits before any noise (die j, second review, case 2). We ran the same sequence on bensup_array, where VDDA ramps through the header once PWR_EN rises, whatever VDD did before. The same runs give the repeat of the start-up pattern inside one run, which the own row array_determinism judges at the enrollment condition.
 
-Every figure here is of the schematic of bensup_array with the schematic array core inside (its layout is not drawn), at tt with mismatch, two dies, without device noise and without the kT/C charge. Noise can only add to each FHD.
+Every figure here is at tt with mismatch, two dies, without device noise and without the kT/C charge. Noise can only add to each FHD. The first section is of the extracted bensup_array with the switch that ramps VDDA on a reference (array power-up report). The sections after it are of the first run, on the schematic of bensup_array with the first switch, before the layout was drawn; the bench and its settings are described there.
 
-## What was run
+## On the extracted array with the reference-ramp switch
+
+The same bench and run script on the extracted bensup_array (C only), ramp capacitors of 6.2 and 3.1 um, with KLU, from the top of the tree with OUT=/work/scratch/rs2 and JOBS=2 (two dies at once):
+
+```
+signoff sim signoff/bensup.toml determinism --corner tt -j 2 --out $OUT/row
+sh benches/study/array_restart_runs.sh 27 1.8 1e-6 1e-5
+sh benches/study/array_restart_runs.sh 125 1.8 1e-4
+sh benches/study/array_restart_runs.sh T V 1e-4          (T = -40, 125; V = 1.62, 1.98)
+python3 benches/study/array_bits.py fhd $OUT/t27_v1.8_r1e-6_h1e-5 $OUT/row $OUT/t125_v1.8_r1e-4 \
+    $OUT/t125_v1.62_r1e-4 $OUT/t125_v1.98_r1e-4 $OUT/t-40_v1.62_r1e-4 $OUT/t-40_v1.98_r1e-4
+```
+
+The decision windows are the run script's, which were interpolated from the first switch's rise times; this switch's rises at tt are within 130 ns of those, which moves the windows by less than 30 mV. A two-die call took 10 to 13 minutes.
+
+| restart | rise of VDDA, 10 to 90 %, die 1 / die 2 | FHD die 1 / die 2 | ramp-time study, 100 us, die j | array ramp study, ideal ramps of 500 ns and 1 us, both dies |
+| --- | --- | --- | --- | --- |
+| 27 C, 1.8 V | 624 / 623 ns | 0.78 / 0.00 % | 5.5 % | enrollment condition |
+| 125 C, 1.8 V | 523 / 560 ns | 12.50 / 9.77 % | 21.9 % | not run at 1.8 V |
+| 125 C, 1.62 V | 557 / 588 ns | 12.89 / 9.77 % | 21.9 % | 1.56 to 2.34 % |
+| 125 C, 1.98 V | 504 / 543 ns | 12.11 / 9.38 % | 21.9 % | 1.56 to 2.34 % |
+| -40 C, 1.62 V | 579 / 580 ns | 3.52 / 0.39 % | 6.2 % | 1.56 to 3.12 % |
+| -40 C, 1.98 V | 511 / 524 ns | 2.34 / 0.78 % | 6.2 % | 1.95 to 2.73 % |
+
+Enrollment (27 C, 1.8 V, VDD over 1 us, PWR_EN 10 us later) gave 46.5 and 49.6 % ones. Every cell decided in every power-up.
+
+The second power-up of each run, after 1 us with PWR_EN low, against the first:
+
+| point | differing bits, die 1 / die 2 |
+| --- | --- |
+| 27 C, 1.8 V, VDD over 1 us, PWR_EN 10 us later | 1 / 0 |
+| 27 C, 1.8 V (the row's run) | 3 / 0 |
+| 125 C, 1.8 V | 1 / 0 |
+| 125 C, 1.62 V | 0 / 0 |
+| 125 C, 1.98 V | 1 / 1 |
+| -40 C, 1.62 V | 10 / 2 |
+| -40 C, 1.98 V | 5 / 4 |
+
+- The hot restarts stay where the first switch left them: 9.4 to 12.9 % at 125 C, die 1 above the 12 % of fhd_enrollment at all three supplies before any noise, against 1.6 to 2.3 % for ideal ramps of the same t_ramp. The new switch holds the clamp until the header conducts and ramps VDDA in 500 to 590 ns at 125 C, so neither the long wait below 10 % nor the slow foot of the first switch's ramp remains as the cause. We did not find what decides the hot bits.
+- The cold restarts, 0.4 to 3.5 %, lie within the ideal ramps' 1.6 to 3.1 %.
+- The row array_determinism is missed: 3 bits on die 1 at its own point. The second ramp starts 6 to 10 ns earlier than the first at 27 C and 25 to 61 ns later at 125 C, and its rise differs by up to 14 ns, so the switch does not return to the same state in 1 us. At -40 C up to 10 bits differ. The step convergence check (runs/) found no cell that moves between 0.1 and 0.05 ns on these two dies at tt, 27 C and at ff, -40 C, 1.98 V, so the step is not the cause at 27 C; at tt, -40 C it was not checked.
+- Not run on the extracted array: corners other than tt, noise and the kT/C charge, R and C, dies other than samples 1 and 2, off times other than 1 us, and a search for what decides the hot bits.
+
+
+## First run, on the schematic with the first switch
+
+### What was run
 
 The determinism bench (`benches/determinism.sp`) holds one bensup_array with PRE_N, WLE and every SEL low.
 
@@ -41,7 +87,7 @@ python3 benches/study/array_bits.py fhd $OUT/t27_v1.8_r1e-6_h1e-5 $OUT/t27_v1.8_
 
 The second command is the row's own run at tt, 1.8 V, 27 C. Every run but those of the row_v2 and restart_v2 commands ran on the first version of the bench, which set no breakpoints in the off time (repeat section below). That version takes the same steps as the committed one up to the end of the first power-up, so the first patterns, and every FHD here, are the same. The row's run and the run at -40 C, 1.98 V gave the same first pattern on both dies with both versions. One run took 462 to 734 s of ngspice analysis on one thread, and a signoff call of two dies one after the other 800 to 1450 s, on a machine shared with other simulations. The machine ran out of memory once, and the kernel killed two of these runs (enrollment die 2 and 125 C, 1.62 V die 1). We ran both decks again with ngspice from their signoff run folders, with signoff's start-up file, and read their logs as the others.
 
-## FHD against enrollment
+### FHD against enrollment
 
 FHD is the percentage of a die's 256 bits that differ from its own enrollment, first power-up of each run. The ramp-time study ran linear supply ramps of 100 us at each restart point (die j, schematic cells without periphery). The array ramp study ran ideal linear VDDA ramps on the extracted array core, enrolled at the same ramp. Its columns are its two ramps on either side of this switch's t_ramp, taken as the 10 to 90 % rise over 0.8.
 
@@ -56,7 +102,7 @@ FHD is the percentage of a die's 256 bits that differ from its own enrollment, f
 
 Enrollment gave 51.17 and 50.78 % ones on dies 1 and 2, and the restarts 49.6 to 53.1 %. Every cell had decided at the end of every power-up.
 
-## Repeat in one run
+### Repeat in one run
 
 The row array_determinism (at most 0 bits between the two power-ups of one run, tt, 1.8 V, 27 C, VDD over 100 us, t_off 1 us) is missed on die 2.
 
@@ -79,7 +125,7 @@ The same copy (die 1) showed what does differ at the second edge. The gate drive
 | -40 C, 1.62 V | 0 / 3 | not run |
 | -40 C, 1.98 V | 12 / 6 | 13 / 10 |
 
-## Findings
+### Findings
 
 - Cold restarts hold. At -40 C the restarts differ from enrollment in 0.78 to 2.73 %, within the array ramp study's ideal ramps (1.56 to 3.12 % at 500 ns and 1 us), and below the ramp-time study's 6.2 %.
 - Hot restarts do not. At 125 C the restarts differ in 8.59 to 14.84 %, against 21.9 % in the ramp-time study but 1.56 to 2.73 % for the ideal ramps of the array ramp study on either side of the same t_ramp. Die 1 is above the 12 % of fhd_enrollment at 1.62 V and 1.8 V before any noise. The switch has lowered the ramp-time study's worst case, not removed it.
@@ -89,9 +135,9 @@ The same copy (die 1) showed what does differ at the second edge. The gate drive
 - In one run the second power-up repeats the first within 0 to 1 bit at 27 C once the off time is stepped finely, but not at -40 C, 1.98 V, the fastest ramp (313 ns), where 13 and 10 bits differ with a clean state at the second edge (0.0007 mV on VDDA). The differing bits may come from the earlier start of the second ramp, which the mirror bias left over the off time causes, or from the step. The step ladder on bensup_array is not run, so we cannot tell. A cold restart that differs from enrollment in 2.3 to 2.7 % is then within the repeat of one run at that point.
 - The rise at tt, -40 C, 1.62 V is 648 ns here against 711 ns in the supply bench, which runs without mismatch and ramps VDD over 1 ms.
 
-## Not run
+### Not run
 
-- Device noise and the kT/C charge, the extracted layout (not drawn), R and C.
+- Device noise and the kT/C charge, R and C.
 - Corners other than tt, and dies other than samples 1 and 2.
 - A restart at 125 C with a fast VDD ramp, or with the clamps held until the header conducts, to separate the candidates above, and restarts after VDD ramps other than 100 us.
 - The committed bench at the restart points other than 27 C, 1.8 V and -40 C, 1.98 V (their repeat figures are of the first version, and their FHD is not affected).
