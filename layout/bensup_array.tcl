@@ -164,6 +164,21 @@ proc barray::higher {placed a b} {
     return [expr {$ya > $yb ? -1 : ($ya < $yb ? 1 : [string compare $a $b])}]
 }
 
+# A metal 3 column at x through the net's track or rail in every block of
+# group, and through the y of extra, with a via at each. Returns the y of the vias.
+proc barray::column {placed group net x {extra {}}} {
+    set ys {}
+    foreach block $group {
+        lappend ys [net_y $placed $block $net]
+    }
+    lappend ys {*}$extra
+    foreach y $ys {
+        via2 $x $y
+    }
+    line $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    return $ys
+}
+
 # The x range common to every range given.
 proc barray::overlap {ranges} {
     set lo [tcl::mathfunc::max {*}[lmap range $ranges {lindex $range 0}]]
@@ -447,13 +462,7 @@ proc bensup_array_draw {{params {}}} {
             for {set k 0} {$k < $count} {incr k} {
                 set from [expr {max($start, $lo + ($hi - $lo) * $k / ($count + 1))}]
                 set x [barray::slot used $from $ranges]
-                set ys {}
-                foreach block $group {
-                    set y [barray::net_y $placed $block $net]
-                    barray::via2 $x $y
-                    lappend ys $y
-                }
-                barray::line $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+                set ys [barray::column $placed $group $net $x]
                 if {!$first} {
                     continue
                 }
@@ -488,17 +497,7 @@ proc bensup_array_draw {{params {}}} {
             for {set k 0} {$k < $count} {incr k} {
                 set from [expr {max([barray::um 2.0], $lo + ($hi - $lo) * ($k + 1) / ($count + 2))}]
                 set x [barray::slot used $from $ranges]
-                set ys {}
-                foreach block $group {
-                    set y [barray::net_y $placed $block $net]
-                    barray::via2 $x $y
-                    lappend ys $y
-                }
-                if {$net eq "VSS" && $first} {
-                    barray::via2 $x $ring_y
-                    lappend ys $ring_y
-                }
-                barray::line $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+                set ys [barray::column $placed $group $net $x [expr {$net eq "VSS" && $first ? $ring_y : ""}]]
                 if {$first && $k == 0} {
                     set half [barray::um 0.17]
                     set y [lindex $ys 0]

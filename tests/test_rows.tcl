@@ -213,6 +213,34 @@ test slot_none {no free column stops the drawing} -body {
     set message
 } -match glob -result {*no free metal 3 column*}
 
+# Blocks as placed: x0, width and y0 in units.
+set placed [dict create \
+    a [dict create x0 0 width 100 y0 100] \
+    b [dict create x0 0 width 100 y0 50] \
+    d [dict create x0 50 width 10 y0 0] \
+    e [dict create x0 70 width 10 y0 -10] \
+    far [dict create x0 150 width 10 y0 -20]]
+
+test overlap_common {the range common to overlapping blocks} -body {
+    barray::overlap {{0 100} {50 60}}
+} -result {50 60}
+
+test overlap_none {blocks that share no x stop the drawing} -body {
+    catch {barray::overlap {{0 100} {150 160}}} message
+    set message
+} -match glob -result {*share no x range*}
+
+foreach {case chain} {top_first {a b d e} bottom_first {e d b a}} {
+    test groups_$case {a block clear of the group starts a new one with the nearest block above it that it meets} -body {
+        barray::groups $placed $chain
+    } -result {{a b d} {b e}}
+}
+
+test groups_unreachable {a block that meets no block above it stops the drawing} -body {
+    catch {barray::groups $placed {a b far}} message
+    set message
+} -match glob -result {*block far shares no x range with any block above it*}
+
 set failed $::tcltest::numTests(Failed)
 set total $::tcltest::numTests(Total)
 cleanupTests
