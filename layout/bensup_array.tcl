@@ -56,11 +56,10 @@ proc barray::via2 {x y} {
     bensup::paint_box metal3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
 }
 
-# Picks the first x from start, stepping right, at least a pitch from every
+# Picks the first x from start, stepping right, at least pitch from every
 # x in used and inside every range of ranges. Returns it and adds it to used.
-proc barray::slot {usedvar start ranges} {
+proc barray::slot {usedvar start ranges pitch} {
     upvar $usedvar used
-    set pitch [um [dict get [bensup_array_defaults] line_pitch]]
     set x $start
     while 1 {
         set inside 1
@@ -222,7 +221,6 @@ proc bensup_array_draw {{params {}}} {
     # ARRAY GEOMETRY, AS THE TILER DREW IT
     lassign [tile_check [dict create name array_core]] tp frame straps
     set width [dict get $frame width]
-    set height [dict get $frame height]
     set bl_x [dict get $frame n_x]
     set bitlines [dict create]
     for {set column 0} {$column < 16} {incr column} {
@@ -445,7 +443,7 @@ proc bensup_array_draw {{params {}}} {
                 continue
             }
             set block [lindex $chain 0]
-            set x [barray::slot used $start [list [barray::range $placed $block]]]
+            set x [barray::slot used $start [list [barray::range $placed $block]] $pitch_m3]
             set y [barray::net_y $placed $block $net]
             barray::via2 $x $y
             # long enough for metal 3's least area
@@ -461,7 +459,7 @@ proc bensup_array_draw {{params {}}} {
             lassign [barray::overlap $ranges] lo hi
             for {set k 0} {$k < $count} {incr k} {
                 set from [expr {max($start, $lo + ($hi - $lo) * $k / ($count + 1))}]
-                set x [barray::slot used $from $ranges]
+                set x [barray::slot used $from $ranges $pitch_m3]
                 set ys [barray::column $placed $group $net $x]
                 if {!$first} {
                     continue
@@ -496,7 +494,7 @@ proc bensup_array_draw {{params {}}} {
             set count [expr {$first ? $lines : 1}]
             for {set k 0} {$k < $count} {incr k} {
                 set from [expr {max([barray::um 2.0], $lo + ($hi - $lo) * ($k + 1) / ($count + 2))}]
-                set x [barray::slot used $from $ranges]
+                set x [barray::slot used $from $ranges $pitch_m3]
                 set ys [barray::column $placed $group $net $x [expr {$net eq "VSS" && $first ? $ring_y : ""}]]
                 if {$first && $k == 0} {
                     set half [barray::um 0.17]

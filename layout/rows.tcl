@@ -319,7 +319,7 @@ proc rows::assign_tracks {spans ports width} {
 # Draws a block of devices as the cell name. params: devices (dicts as in
 # check_device, in order from left to right, each at least at its optional
 # at, internal units), ports (nets given a track across the block and a
-# label), names (optional dict of inner net to a label for probing), min_width,
+# label), min_width,
 # reach (optional dict of net to the x where the level above takes
 # it: the track runs there and is labelled), p_rail and n_rail (nets of the
 # PMOS and NMOS rails and wells), outdir. Returns a dict with width, the channel's top at
@@ -340,7 +340,6 @@ proc rows_block {name params} {
         }
     }
 
-    bensup::start_cell $name
     set half [expr {[bensup::track_width] / 2}]
     set pitch [rows::u track_pitch]
 
@@ -373,7 +372,7 @@ proc rows_block {name params} {
             set x [expr {$x + [rows::u tap_lead] + [rows::u tap_column_w] + [bensup::rule diff_spacing]}]
         }
         lappend places [list device $x $device]
-        set x [expr {$x + [rows::device_span [bensup::grid_units [dict get $device w] w]]}]
+        set x [expr {$x + $span}]
     }
 
     # nets of the other rail that a row needs get a column at the block's end
@@ -533,9 +532,6 @@ proc rows_block {name params} {
         if {$net in $ports || [dict exists $reaches $net]} {
             # Magic takes no "/" in a label; an inner net of the schematic is named with "_"
             bensup::label_on metal2 $a [expr {$ty - $half}] $b [expr {$ty + $half}] [string map {/ _} $net]
-        } elseif {[dict exists $params names] && [dict exists [dict get $params names] $net]} {
-            box values $a [expr {$ty - $half}] $b [expr {$ty + $half}]
-            label [dict get $params names $net] c metal2
         }
     }
     foreach type {p n} {

@@ -198,18 +198,18 @@ test block_bad_type {a device of no known type stops the block} -body {
 foreach {case used} {in_order {1000 1140} reversed {1140 1000}} {
     test slot_skips_$case {the first free column is a pitch clear of every used one} -body {
         set taken $used
-        list [barray::slot taken 1000 {{0 5000}}] [lsort -integer $taken]
+        list [barray::slot taken 1000 {{0 5000}} 140] [lsort -integer $taken]
     } -result {1280 {1000 1140 1280}}
 }
 
 test slot_inside_ranges {a column stays a pitch inside every block it joins} -body {
     set taken {}
-    barray::slot taken 0 {{0 5000} {500 2000}}
+    barray::slot taken 0 {{0 5000} {500 2000}} 140
 } -result 640
 
 test slot_none {no free column stops the drawing} -body {
     set taken {140 280}
-    catch {barray::slot taken 140 {{0 420}}} message
+    catch {barray::slot taken 140 {{0 420}} 140} message
     set message
 } -match glob -result {*no free metal 3 column*}
 
