@@ -9,9 +9,9 @@
 # ports BL BLB WL Q QB VDD VSS. SUPPLY is the deck's net of the array supply
 # and GATE the deck's net of the kT/C pulses. Extraction keeps the schematic
 # net names in lower case. Only the live bitcells get instances: a bitcell
-# whose BL is VSS is a dummy of a live row, whose nets carry no label in the
-# layout and so no schematic name in the extracted netlist, and the edge
-# dummies hold their pair inside the cell with the access gates on VSS.
+# whose BL is VSS is a dummy of a live row, and one on WLDB or WLDT a cell of a
+# dummy row, whose nets carry no label in the layout and so no schematic name
+# in the extracted netlist; edge dummies are not bitcells.
 
 proc fail {message} {
     puts stderr "noise_instances: $message"
@@ -48,7 +48,7 @@ proc storage_pairs {path subckt} {
             if {[llength $words] != 9} {
                 fail "$path: bitcell instance [lindex $words 0] has [expr {[llength $words] - 2}] ports, not 7"
             }
-            if {[string tolower [lindex $words 1]] ne "vss"} {
+            if {[string tolower [lindex $words 1]] ne "vss" && [string tolower [lindex $words 3]] ni {wldb wldt}} {
                 lappend pairs [lindex $words 0] [lindex $words 4] [lindex $words 5]
             }
         }

@@ -35,15 +35,8 @@ done
     echo ".param window_low = {window_low_$tag} window_high = {window_high_$tag}"
     tail -n +2 "$deck"
 } > "$SIGNOFF_DIR/run.sp"
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n' > "$SIGNOFF_DIR/.spiceinit"
+sh "$root/benches/run_deck.sh" "$SIGNOFF_DIR" "noise_run: $deck" || exit 1
 cd "$SIGNOFF_DIR"
-status=0
-OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1 || status=$?
-if [ "$status" -ne 0 ] || grep -q -i -E "^error|[^a-z]error:|no such vector|not available" run.log; then
-    grep -i -E "error|no such vector|not available" run.log | head -5 >&2
-    echo "noise_run: ngspice failed on $deck (exit $status), see $SIGNOFF_DIR/run.log" >&2
-    exit 1
-fi
 figures=$(grep -E '^[a-z_][a-z0-9_]* = [-+0-9.eE]+$' run.log || true)
 [ -n "$figures" ] || { echo "noise_run: $deck printed no figure, see $SIGNOFF_DIR/run.log" >&2; exit 1; }
 echo "$figures"

@@ -25,14 +25,23 @@ foreach include {array_core supply_switch release_sequencer wl_driver column_top
 }
 lappend lines ""
 lappend lines ".subckt bensup_array [join $ports]"
-lappend lines "XSEQ PWR_EN WL_EN CLAMP HEN VDD VSS release_sequencer"
-lappend lines "XSW HEN CLAMP VDDA VDD VSS supply_switch"
+lappend lines "XSEQ PWR_EN READY WL_EN CLAMP HEN VDD VSS release_sequencer"
+lappend lines "XSW HEN CLAMP READY VDDA VDD VSS supply_switch"
 lappend lines "* WORDLINE DRIVERS AND THEIR SHARED FOOT: 16 OF THE 0.5 X 20 UM PULL-DOWN AT ONCE,"
 lappend lines "* SO THE WORDLINES FALL OVER ABOUT 30 NS WHEN WL_EN RISES"
 lappend lines "XWF WL_FOOT WL_EN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=20"
+lappend lines "* THE FOOT ON VDD WHILE WL_EN IS LOW: it floated, and a first power-up after a"
+lappend lines "* VDD ramp found it 2.7 to 3.5 V away from where a second one did"
+lappend lines "XWP WL_FOOT WL_EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15"
 for {set row 0} {$row < $size} {incr row} {
     lappend lines "XW$row SEL$row WLE WL_EN WL$row WL_FOOT VDD VSS wl_driver"
 }
+lappend lines "* THE DUMMY ROWS' WORDLINES, NEVER SELECTED: HIGH ONLY WHILE WL_EN IS LOW, SO THE"
+lappend lines "* DUMMY CELLS ARE CLEARED WITH THE LIVE ONES. With their access gates on VSS they"
+lappend lines "* kept their state through the off time, and their live neighbours decided"
+lappend lines "* otherwise in the next power-up"
+lappend lines "XWDB VSS WLE WL_EN WLDB WL_FOOT VDD VSS wl_driver"
+lappend lines "XWDT VSS WLE WL_EN WLDT WL_FOOT VDD VSS wl_driver"
 lappend lines "* COLUMN TOPS"
 for {set column 0} {$column < $size} {incr column} {
     lappend lines "XT$column BL$column BLB$column PRE_N CLAMP VDDA VSS column_top"
@@ -44,6 +53,7 @@ for {set column 0} {$column < $size} {incr column} {
 for {set row 0} {$row < $size} {incr row} {
     lappend core WL$row
 }
+lappend core WLDB WLDT
 lappend lines "XA [join $core] VDDA VSS array_core"
 lappend lines ".ends"
 

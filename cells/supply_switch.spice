@@ -1,8 +1,10 @@
 * Array supply switch. VDDA follows a reference ramp REF, which a constant
 * current from a self-biased reference charges into MOS capacitors, through an
 * error amplifier that drives the header's gate G. The clamp holds VDDA at VSS
-* while CLAMP is high, and after that until the header conducts.
-.subckt supply_switch HEN CLAMP VDDA VDD VSS
+* while CLAMP is high, and after that until the header conducts. READY rises
+* once a copy of the reference current has charged a capacitor after VDD came
+* up, so the sequencer releases the array only from a settled reference.
+.subckt supply_switch HEN CLAMP READY VDDA VDD VSS
 * HEADER, 12 FINGERS OF 4 UM, L 0.3 UM AGAINST THE LEAKAGE OF A SHORT DEVICE
 * WHEN HOT, N-WELL ON VDD
 XH1 VDDA G VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3
@@ -43,11 +45,31 @@ XS2 SM VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20
 XS3 S A VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1
 XS4 B S VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
 
+* READY: A 32ND OF THE REFERENCE CURRENT, TAKEN FROM A AND MIRRORED DOWN, INTO
+* A MOS CAPACITOR FROM 0 V. After a 1 us VDD ramp the reference overshoots and
+* settles within 1 mV on B about 1 us later; with a release before that the
+* first ramp rose in 156 ns. The copy is taken on the n side, which carries no
+* current until the reference has started, so T does not charge on the ramp.
+* The copy devices are 2 um2 or more: on ten schematic dies at tt, 27 C,
+* READY came 3.0 to 3.5 us after the start of a 1 us VDD ramp, against 3.0 to
+* 4.3 us with a first copy of 0.42 um devices.
+XTA Y2 A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2
+XTD Y2 Y2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1
+XT1 T Y2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+XCT VSS T VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2.5
+XT2 TB T VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XT3 TB T VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XT4 READY TB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XT5 READY TB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+
 * RAMP: A COPY OF THE REFERENCE CURRENT INTO AN ACCUMULATION CAPACITOR (N-WELL
 * ON VSS) AND AN INVERSION CAPACITOR (N-WELL ON VDD), HELD AT VSS WHILE CI IS HIGH
+* The capacitors were 6.2 and 3.1 um wide while the layout ran the reference's
+* bias A beside VDDA, whose rise pulled A up and sped the ramp. With A guarded,
+* those widths gave a rise of 804 ns at tt, 27 C.
 XM1 REF B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1
-XCR1 VSS REF VSS VSS sky130_fd_pr__pfet_01v8 W=6.2 L=2
-XCR2 VDD REF VDD VDD sky130_fd_pr__pfet_01v8 W=3.1 L=2
+XCR1 VSS REF VSS VSS sky130_fd_pr__pfet_01v8 W=3.6 L=2
+XCR2 VDD REF VDD VDD sky130_fd_pr__pfet_01v8 W=1.8 L=2
 XRR REF CI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
 * ERROR AMPLIFIER: AN N PAIR FOR THE UPPER AND A P PAIR FOR THE LOWER PART OF
@@ -65,6 +87,20 @@ XDA PA PA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XDB PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XEA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2
 XEB NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2
+* RESET WHILE HEN IS LOW: every inner node of the amplifier on a rail, and OL
+* on VPK. With the tails off these nodes floated, and a power-up 1 us after the
+* last one found them 0.1 to 0.45 V away from where a power-up after a long off
+* time did, so the second ramp started 9 to 11 ns earlier.
+XRNS NS HENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XRTN TN HENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XRPS PS HENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XRTP TP HENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XRNA NA HENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XRNB NB HENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
+XRPA PA HEN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XRPB PB HEN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XRG2 G2 HEN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
+XROL OL HEN VPK VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XXB PA NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2
 XXA NA PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XON G NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2
@@ -104,4 +140,8 @@ XK3 CI CLB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XK4 CI D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XK5 CI CLB KM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4
 XK6 KM D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4
+* KM floated between the two while CLAMP was high, 0.13 to -0.45 V. It is
+* held at VDD, not VSS: held at VSS, it took charge from CI when CLAMP fell,
+* and CI dipped far enough to set D with the header still off.
+XRKM KM CLB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
 .ends

@@ -23,11 +23,12 @@ proc bensup_array_defaults {} {
         tops_well_top -1.20 \
         bundle_x -2.00 \
         line_pitch 0.70 \
-        driver_x -13.0 \
+        driver_x -14.5 \
         wl_via_x 1.20 \
         wl_stack_x 1.75 \
         bl_via_y 0.50 \
-        supply_lines 3]
+        supply_lines 3 \
+        guarded {XSW/A XSW/B XSW/T}]
 }
 
 
@@ -229,9 +230,16 @@ proc bensup_array_draw {{params {}}} {
         dict set bitlines BL$column $left
         dict set bitlines BLB$column $right
     }
-    set wordlines [dict create]
+    # the live wordlines and the dummy rows' WLDB and WLDT, by grid row
+    set grid_rows WLDB
     for {set row 0} {$row < 16} {incr row} {
-        dict set wordlines WL$row [expr {[tile_row_y $frame [expr {$row + 1}] $straps 0] + [dict get $frame mid]}]
+        lappend grid_rows WL$row
+    }
+    lappend grid_rows WLDT
+    set wordlines [dict create]
+    foreach net $grid_rows {
+        set grid_row [lsearch $grid_rows $net]
+        dict set wordlines $net [expr {[tile_row_y $frame $grid_row $straps 0] + [dict get $frame mid]}]
     }
 
     # BLOCKS
@@ -258,15 +266,19 @@ proc bensup_array_draw {{params {}}} {
     }
     set driver_x [barray::um [dict get $p driver_x]]
     set bundle [dict create]
+    foreach net $grid_rows {
+        dict set bundle $net [expr {[barray::um [dict get $p bundle_x]] - [lsearch $grid_rows $net] * $pitch_m3}]
+    }
+    set driver_block [dict create WLDB drivers_a WLDT drivers_b]
     for {set row 0} {$row < 16} {incr row} {
-        dict set bundle WL$row [expr {[barray::um [dict get $p bundle_x]] - $row * $pitch_m3}]
+        dict set driver_block WL$row [expr {$row < 8 ? "drivers_a" : "drivers_b"}]
     }
     set blocks {}
     lappend blocks [list tops_p 0 [dict create devices $tops_p reach $bl_reach p_rail VDDA n_rail VSS] 0]
     lappend blocks [list tops_n 0 [dict create devices $tops_n reach $bl_reach p_rail VDD n_rail VSS] 0]
-    foreach {name first} {drivers_a 0 drivers_b 8} {
-        set list {}
-        set reach [dict create]
+    foreach {name first dummy} {drivers_a 0 DB drivers_b 8 DT} {
+        set list [barray::devices_of $devices XW$dummy/*]
+        set reach [dict create WL$dummy [list [expr {[dict get $bundle WL$dummy] - $driver_x}]]]
         for {set row $first} {$row < $first + 8} {incr row} {
             lappend list {*}[barray::devices_of $devices XW$row/*]
             dict set reach WL$row [list [expr {[dict get $bundle WL$row] - $driver_x}]]
@@ -274,7 +286,7 @@ proc bensup_array_draw {{params {}}} {
         lappend blocks [list $name $driver_x [dict create devices $list reach $reach p_rail VDD n_rail VSS] 0]
     }
     lappend blocks [list sequencer $driver_x [dict create \
-        devices [concat [barray::devices_of $devices XSEQ/*] [barray::devices_of $devices XWF]] \
+        devices [concat [barray::devices_of $devices XSEQ/*] [barray::devices_of $devices XWF] [barray::devices_of $devices XWP]] \
         p_rail VDD n_rail VSS] 0]
     # The switch in two blocks of one width, wide enough for the blocks below
     # them to meet them on metal 3. Its capacitors in n-wells
@@ -334,7 +346,13 @@ proc bensup_array_draw {{params {}}} {
                 lappend own $net
             }
         }
-        list $name $x0 [dict merge $block_params [dict create ports [lsort $own]]] $beside
+        # The reference's bias nets and READY's timing node go first, each
+        # between empty tracks. Beside VDDA (29 fF) and CI (28 fF), A and B took
+        # kicks of up to 150 mV at a power-down, which the reference was still
+        # settling from at the next power-up, and VDDA's own rise pulled A up.
+        set guarded [lmap net [dict get $p guarded] {expr {$net in $own ? $net : [continue]}}]
+        set own [concat $guarded [lsort [lmap net $own {expr {$net in $guarded ? [continue] : $net}}]]]
+        list $name $x0 [dict merge $block_params [dict create ports $own guarded $guarded]] $beside
     }]
 
     set count 0
@@ -414,7 +432,7 @@ proc bensup_array_draw {{params {}}} {
     dict for {net y} $wordlines {
         set x [dict get $bundle $net]
         lappend used $x
-        set block [expr {[string range $net 2 end] < 8 ? "drivers_a" : "drivers_b"}]
+        set block [dict get $driver_block $net]
         bensup::paint_box metal1 [expr {$via_x - $via_half - $end}] [expr {$y - $via_half}] \
             [expr {$via_x + $via_half + $end}] [expr {$y + $via_half}]
         bensup::via1_cut $via_x $y

@@ -279,13 +279,24 @@ proc rows::draw_places {places channel p_rail n_rail} {
 
 # Assigns tracks: ports first, each on a track of its own across the block,
 # then the other nets by the left-edge rule. spans is a dict of net to
-# {x1 x2}, the metal 2 extent each needs. Returns a dict of net to track index.
-proc rows::assign_tracks {spans ports width} {
+# {x1 x2}, the metal 2 extent each needs. A guarded port gets an empty track on
+# each side. Returns a dict of net to track index.
+proc rows::assign_tracks {spans ports width {guarded {}}} {
     set tracks [dict create]
     set index 0
+    set free 1
     foreach net $ports {
+        set guard [expr {$net in $guarded}]
+        if {$guard && !$free} {
+            incr index
+        }
         dict set tracks $net $index
         incr index
+        set free 0
+        if {$guard} {
+            incr index
+            set free 1
+        }
     }
     set others {}
     dict for {net span} $spans {
@@ -319,7 +330,7 @@ proc rows::assign_tracks {spans ports width} {
 # Draws a block of devices as the cell name. params: devices (dicts as in
 # check_device, in order from left to right, each at least at its optional
 # at, internal units), ports (nets given a track across the block and a
-# label), min_width,
+# label), guarded (optional ports with an empty track on each side), min_width,
 # reach (optional dict of net to the x where the level above takes
 # it: the track runs there and is labelled), p_rail and n_rail (nets of the
 # PMOS and NMOS rails and wells), outdir. Returns a dict with width, the channel's top at
@@ -457,7 +468,8 @@ proc rows_block {name params} {
             error "rows: $name: net $net has one terminal in the block and is not a port"
         }
     }
-    set tracks [rows::assign_tracks $spans $ports $width]
+    set guarded [expr {[dict exists $params guarded] ? [dict get $params guarded] : {}}]
+    set tracks [rows::assign_tracks $spans $ports $width $guarded]
     set count 0
     dict for {net index} $tracks {
         set count [expr {max($count, $index + 1)}]

@@ -68,7 +68,7 @@ test every_storage_node_once {every storage node of the 256 live cells has exact
     list $failed [llength $nets] $wrong
 } -result {0 512 {}}
 
-test dummies_get_none {the dummy cells of the live rows get no instance} -body {
+test dummies_get_none {the dummy cells of the live rows and of the dummy rows get no instance} -body {
     lassign [generate $array array_core xdut vdda ktc_gate] failed output
     list $failed [regexp -nocase {xdut\.dq} $output]
 } -result {0 0}

@@ -139,6 +139,21 @@ test tracks_ports_first {ports take the first tracks, one each, across the block
     list [dict get $tracks P] [dict get $tracks Q] [dict get $tracks A]
 } -result {0 1 2}
 
+test tracks_guarded_first {a guarded port first has an empty track after it} -body {
+    set tracks [rows::assign_tracks [dict create P {0 1000} Q {0 1000} R {0 1000}] {P Q R} 1000 {P}]
+    list [dict get $tracks P] [dict get $tracks Q] [dict get $tracks R]
+} -result {0 2 3}
+
+test tracks_guarded_between {a guarded port after an unguarded one has an empty track on each side} -body {
+    set tracks [rows::assign_tracks [dict create P {0 1000} Q {0 1000} R {0 1000}] {P Q R} 1000 {Q}]
+    list [dict get $tracks P] [dict get $tracks Q] [dict get $tracks R]
+} -result {0 2 4}
+
+test tracks_guarded_pair {two guarded ports in a row share the empty track between them} -body {
+    set tracks [rows::assign_tracks [dict create P {0 1000} Q {0 1000} A {0 10}] {P Q} 1000 {P Q}]
+    list [dict get $tracks P] [dict get $tracks Q] [dict get $tracks A]
+} -result {0 2 4}
+
 # BLOCKS
 
 set inverter [list [device XP p Y A VDD VDD 0.84 0.15] [device XN n Y A VSS VSS 0.42 0.15] \

@@ -46,7 +46,7 @@ test probe_may_exceed_sixteen {the probe, with no border, may be 17x17 for studi
 
 test border_garbled {an unknown border stops the tiler} -body {
     lindex [tile_fails border_garbled [dict create rows 2 columns 2 border dummies]] 2
-} -match glob -result {*border must be edge_dummy or none*}
+} -match glob -result {*border must be cleared, edge_dummy or none*}
 
 test node_port_outside {a node port outside the live cells stops the tiler} -body {
     lindex [tile_fails node_port_outside [dict create rows 2 columns 2 node_ports {{2 0}}]] 2
@@ -106,7 +106,7 @@ test strap_planned {4 rows and 2 dummies at a 4 um limit: 4.51 um of reach, a st
 
 test strap_drawn {the array with its strap row is drawn} -body {
     lrange [tile_fails strapped [dict create rows 4 columns 2 reach_limit 4]] 0 1
-} -result {0 {bitcell.mag cross_coupled_pair.mag edge_dummy.mag strapped.mag strapped_ring.mag}}
+} -result {0 {bitcell.mag cross_coupled_pair.mag strapped.mag strapped_ring.mag}}
 
 test drc_sees_a_bare_cell {the count sees the well tap and latch-up errors of a bitcell without its ring} -body {
     lassign [drc_errors bitcell] count kinds
@@ -139,18 +139,47 @@ test strap_reach {every cell is within reach with the strap row: no latch-up or 
 
 # DRAWN ARRAYS
 
-test one_by_one_cells {a 1x1 array writes the bitcell, the dummy, the ring and the array} -body {
-    lrange [tile_fails one_by_one [dict create rows 1 columns 1]] 0 1
-} -result {0 {bitcell.mag cross_coupled_pair.mag edge_dummy.mag one_by_one.mag one_by_one_ring.mag}}
-
-test one_by_one_instances {a 1x1 array holds the bitcell, two bitcells of the dummy columns and six edge dummies} -body {
-    load one_by_one
+proc instance_counts {cell} {
+    load $cell
     set counts [dict create]
-    foreach use [cellname list childinst one_by_one] {
+    foreach use [cellname list childinst $cell] {
         dict incr counts [lindex [split [instance list celldef $use] " "] 0]
     }
-    lsort -stride 2 [dict get $counts]
-} -result {bitcell 3 edge_dummy 6 one_by_one_ring 1}
+    return [lsort -stride 2 [dict get $counts]]
+}
+
+# The label names of a saved array cell, read from its .mag file.
+proc port_labels {cell} {
+    set names {}
+    set handle [open [file join $::scratch $cell $cell.mag]]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq "rlabel"} {
+            lappend names [lindex $line end]
+        }
+    }
+    return [lsort -unique $names]
+}
+
+test one_by_one_cells {a 1x1 array with cleared dummies writes the bitcell, the ring and the array} -body {
+    lrange [tile_fails one_by_one [dict create rows 1 columns 1]] 0 1
+} -result {0 {bitcell.mag cross_coupled_pair.mag one_by_one.mag one_by_one_ring.mag}}
+
+test one_by_one_instances {a 1x1 array with cleared dummies holds nine bitcells} -body {
+    instance_counts one_by_one
+} -result {bitcell 9 one_by_one_ring 1}
+
+test one_by_one_edge_dummy {a 1x1 array with edge dummies holds three bitcells and six edge dummies} -body {
+    lrange [tile_fails one_by_one_edge [dict create rows 1 columns 1 border edge_dummy]] 0 0
+    instance_counts one_by_one_edge
+} -result {bitcell 3 edge_dummy 6 one_by_one_edge_ring 1}
+
+test cleared_dummy_wordlines {the dummy rows' wordlines of a cleared array are ports, of an edge-dummy array not} -body {
+    tile_fails wordline_ports [dict create rows 2 columns 2]
+    tile_fails wordline_ring [dict create rows 2 columns 2 border edge_dummy]
+    list [lsearch -all -inline [port_labels wordline_ports] WLD*] [lsearch -all -inline [port_labels wordline_ring] WLD*]
+} -result {{WLDB WLDT} {}}
 
 # NETLISTS TYPED BY THE SCRIPT BESIDE THEM
 
@@ -169,11 +198,22 @@ test netlists_committed {the committed array netlists are what cells/array_netli
     }
 } -result {1 1}
 
-test netlist_dummy_ties {a dummy row takes VSS for its wordline, a dummy column for its bitlines} -body {
+test netlist_dummy_ties {a dummy row takes WLDB or WLDT for its wordline, a dummy column VSS for its bitlines} -body {
     set lines [split [read_file [file join $root cells array_core.spice]] \n]
-    list [lsearch -inline $lines "XD_0_5 *"] [lsearch -inline $lines "XD_5_17 *"] [llength [lsearch -all $lines "XC_*"]] \
-        [llength [lsearch -all $lines "XD_*"]]
-} -result {{XD_0_5 BL4 BLB4 VSS VDD VSS edge_dummy} {XD_5_17 VSS VSS WL4 DQ_5_17 DQB_5_17 VDD VSS bitcell} 256 68}
+    list [lsearch -inline $lines "XD_0_5 *"] [lsearch -inline $lines "XD_17_0 *"] [lsearch -inline $lines "XD_5_17 *"] \
+        [llength [lsearch -all $lines "XC_*"]] [llength [lsearch -all $lines "XD_*"]]
+} -result {{XD_0_5 BL4 BLB4 WLDB DQ_0_5 DQB_0_5 VDD VSS bitcell} {XD_17_0 VSS VSS WLDT DQ_17_0 DQB_17_0 VDD VSS bitcell} {XD_5_17 VSS VSS WL4 DQ_5_17 DQB_5_17 VDD VSS bitcell} 256 68}
+
+test netlist_edge_dummy_ties {with edge dummies, a dummy row takes VSS for its wordline} -body {
+    set folder [fresh edge_netlist]
+    set script [file join $folder lines.tcl]
+    set handle [open $script w]
+    puts $handle "set argv [list $folder]; set argc 1"
+    puts $handle "source [file join $root cells array_netlist.tcl]"
+    puts $handle {puts [lsearch -inline [array_lines 2 2 edge_dummy {}] "XD_0_1 *"]}
+    close $handle
+    exec tclsh $script
+} -result {XD_0_1 BL0 BLB0 VSS VDD VSS edge_dummy}
 
 set failed $::tcltest::numTests(Failed)
 set total $::tcltest::numTests(Total)

@@ -2,14 +2,17 @@ source [file join [file dirname [info script]] .. layout bitcell.tcl]
 source [file join [file dirname [info script]] .. layout edge_dummy.tcl]
 source [file join [file dirname [info script]] .. layout tap_ring.tcl]
 
-# rows and columns count the live cells; border edge_dummy adds a dummy on
-# every side, border none leaves the live cells next to the ring (the probe).
+# rows and columns count the live cells; border cleared or edge_dummy adds a
+# dummy on every side, border none leaves the live cells next to the ring (the
+# probe). With cleared, the dummy rows are bitcells on wordlines of their own,
+# WLDB at the bottom and WLDT at the top, which the periphery raises to clear
+# them with the live cells; with edge_dummy their access gates are on VSS.
 proc tile_defaults {} {
     return [dict merge [bitcell_defaults] [dict create \
         name array_core \
         rows 16 \
         columns 16 \
-        border edge_dummy \
+        border cleared \
         ring_gap 0.7 \
         reach_limit 15 \
         node_ports {}]]
@@ -26,7 +29,7 @@ proc tile_size_check {key value {largest 16}} {
 # Arrays with dummies stop at 16x16. The probe, with no border, may be larger
 # for studies (the 17x17 start-up study) and stops at 64.
 proc tile_largest {border} {
-    return [expr {$border eq "edge_dummy" ? 16 : 64}]
+    return [expr {$border ne "none" ? 16 : 64}]
 }
 
 # Distance in um from the ring's N+ tap to the middle of a well strip of the
@@ -81,15 +84,15 @@ proc tile_point {frame row column x y} {
 
 # Live row (key rows) or column (key columns) of a grid index, or -1 in the border.
 proc tile_live {p key index} {
-    set live [expr {$index - ([dict get $p border] eq "edge_dummy")}]
+    set live [expr {$index - ([dict get $p border] ne "none")}]
     return [expr {$live >= 0 && $live < [dict get $p $key] ? $live : -1}]
 }
 
 # EVERY CHECK BEFORE ANYTHING IS WRITTEN
 proc tile_check {params} {
     set p [dict merge [tile_defaults] $params]
-    if {[dict get $p border] ni {edge_dummy none}} {
-        error "bensup: tile border must be edge_dummy or none, not '[dict get $p border]'"
+    if {[dict get $p border] ni {cleared edge_dummy none}} {
+        error "bensup: tile border must be cleared, edge_dummy or none, not '[dict get $p border]'"
     }
     foreach key {rows columns} {
         tile_size_check $key [dict get $p $key] [tile_largest [dict get $p border]]
@@ -102,7 +105,7 @@ proc tile_check {params} {
         }
     }
     set f [bensup::bitcell_frame $p]
-    set border [expr {[dict get $p border] eq "edge_dummy"}]
+    set border [expr {[dict get $p border] ne "none"}]
     set grid_rows [expr {[dict get $p rows] + 2 * $border}]
     set unit $bensup::unit
     set pitch [expr {[dict get $f height] * $unit}]
@@ -165,16 +168,18 @@ proc tile_strap {p frame strips y gap ring band array_w grid_columns} {
 # live row on metal 1 at the left edge, BL and BLB of each live column on
 # metal 2 at the bottom edge, VDD on the ring's bus, VSS on the ring, and Q and
 # QB of each cell in node_ports (named Q and QB for one cell, Q_r_c and QB_r_c
-# for more). The dummy rows are edge dummies, whose access gates are on VSS,
-# and take their wordline from the ring. The dummy columns of the live rows
-# are bitcells on the live wordline, with their bitlines tied to the ring, so
-# every dummy bitline is VSS.
+# for more). The dummy rows are bitcells on WLDB and WLDT, ports on metal 1 at
+# the left edge (border cleared), or edge dummies, whose access gates are on
+# VSS, with their wordline taken to the ring (border edge_dummy). The dummy
+# columns of the live rows are bitcells on the live wordline, with their
+# bitlines tied to the ring, so every dummy bitline is VSS.
 proc tile_draw {{params {}}} {
     lassign [tile_check $params] p f straps
     set name [dict get $p name]
     set rows [dict get $p rows]
     set columns [dict get $p columns]
-    set border [expr {[dict get $p border] eq "edge_dummy"}]
+    set border [expr {[dict get $p border] ne "none"}]
+    set cleared [expr {[dict get $p border] eq "cleared"}]
     set grid_rows [expr {$rows + 2 * $border}]
     set grid_columns [expr {$columns + 2 * $border}]
     set width [dict get $f width]
@@ -199,7 +204,7 @@ proc tile_draw {{params {}}} {
     tap_ring_check $ring_params
 
     bitcell_draw $p
-    if {$border} {
+    if {$border && !$cleared} {
         edge_dummy_draw $p
     }
     tap_ring_draw $ring_params
@@ -221,7 +226,7 @@ proc tile_draw {{params {}}} {
                 set cell bitcell
                 set instance dummy_${row}_${column}
             } else {
-                set cell edge_dummy
+                set cell [expr {$cleared ? "bitcell" : "edge_dummy"}]
                 set instance dummy_${row}_${column}
             }
             set x [expr {$column * $width}]
@@ -290,12 +295,17 @@ proc tile_draw {{params {}}} {
         }
     }
 
-    # DUMMY ROWS: WORDLINES LEFT TO THE RING
+    # DUMMY ROWS: WORDLINES LEFT TO THE RING, OR PORTS OF THEIR OWN
     set wl_half [expr {[bensup::rule contact] / 2 + [bensup::rule m1_enclose_mcon]}]
     if {$border} {
-        foreach row [list 0 [expr {$grid_rows - 1}]] {
+        foreach row [list 0 [expr {$grid_rows - 1}]] net {WLDB WLDT} {
             set y [expr {[tile_row_y $f $row $straps $band] + [dict get $f mid]}]
-            bensup::paint_box metal1 [expr {-$gap - 10}] [expr {$y - $wl_half}] 0 [expr {$y + $wl_half}]
+            if {$cleared} {
+                bensup::paint_box metal1 0 [expr {$y - 10}] 20 [expr {$y + 10}]
+                bensup::label_on metal1 0 [expr {$y - 10}] 20 [expr {$y + 10}] $net
+            } else {
+                bensup::paint_box metal1 [expr {-$gap - 10}] [expr {$y - $wl_half}] 0 [expr {$y + $wl_half}]
+            }
         }
     }
 

@@ -18,8 +18,9 @@ EBL bl 0 vdd 0 1
 VBP bp 0 PWL(0 0 1 0)
 RBP bp 0 1k
 
+* every wordline low, the dummy rows' WLDB and WLDT too
 XA bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 array_core
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 array_core
 
 * The default gmin of 1e-12 S is larger than the cold leakage.
 .option gmin=1e-15

@@ -1,7 +1,8 @@
 import os
-import stat
 import subprocess
 from pathlib import Path
+
+from fake_tools import fake_tool
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "benches" / "study" / "array_restart_runs.sh"
@@ -9,12 +10,7 @@ SCRIPT = ROOT / "benches" / "study" / "array_restart_runs.sh"
 
 # A signoff on PATH that writes down its arguments, one a line, and exits with status.
 def fake_signoff(tmp_path, status=0):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    fake = bin_folder / "signoff"
-    fake.write_text(f'#!/bin/sh\nprintf "%s\\n" "$@" > "{tmp_path}/args.txt"\nexit {status}\n')
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    return bin_folder
+    return fake_tool(tmp_path, "signoff", f'printf "%s\\n" "$@" > "{tmp_path}/args.txt"', f"exit {status}")
 
 
 def run(tmp_path, *args, jobs=None, status=0):
