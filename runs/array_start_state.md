@@ -160,3 +160,36 @@ The supply bench after VDD ramps of 1 us, 100 us and 1 ms with PWR_EN 100 ns, 1 
 - 100 ns after a 1 us VDD ramp the nodes are at 0.043 mV at -40 C and 0.0041 mV at 125 C (0.49 and 1.10 mV before), and VDDA rises in 596 and 628 ns (156 and 196 ns before), because the release waits for READY: WL_EN falls 1993 ns after PWR_EN at -40 C and 2321 ns at 125 C, against 45.5 and 78.3 ns once READY is up. Over the supply bench's grid (tt, ss and ff, 1.62 and 1.98 V, -40 and 125 C), with PWR_EN 100 ns after a 1 us VDD ramp, the release came 1267 to 3235 ns after PWR_EN, so at most 3.34 us after VDD reached its final value. For the datasheet: a release asked for within about 3.4 us of the end of the VDD ramp is held until then; PWR_EN may rise at any time after VDD.
 - VDDA rises further during a fast VDD ramp with PWR_EN low than before (339 mV at -40 C against 260 mV), and the array's nodes end a 1 us VDD ramp at up to 1.03 mV, but the clamp takes every node below 0.05 mV within 100 ns. array_off now judges the 1 us VDD ramp with PWR_EN 100 ns later at every point of its grid.
 - The rise after PWR_EN no longer depends on the VDD ramp or the hold: 584 to 596 ns at -40 C and 625 to 629 ns at 125 C at every point.
+
+### What remains of the repeat
+
+The cells that still differ take their split in the foot of the ramp, where the bench steps at up to 5 ns until VDDA is 50 mV below the window. We ran the determinism bench with the fine step of 0.1 ns from a stop at 50 mV (`--at vlo=0.1 --at vhi=1.29`, -40 C, 1.8 V) and from a stop at 10 mV (`--at vlo=0.06`, with `--at vhi` of the table at each temperature and supply), dies 1 and 2, the cells that differ between the two power-ups of a run:
+
+| point | fine from 50 mV below the window (the row's bench) | fine from 50 mV | fine from 10 mV |
+| --- | --- | --- | --- |
+| -40 C, 1.8 V, die 1 | r3c3, r6c1, r11c15 | r6c1, r11c9, r11c15 | none |
+| -40 C, 1.8 V, die 2 | none | none | none |
+| -40 C, 1.62 V, die 1 | r3c3, r3c6, r5c5, r6c1, r7c9, r12c1 | not run | the same 6 |
+| -40 C, 1.62 V, die 2 | r11c12, r11c13, r11c15 | not run | none |
+| -40 C, 1.98 V, die 1 | r2c1, r3c1, r3c3, r3c6, r6c1, r9c12 | not run | r3c3, r3c6, r6c1, r9c12, r12c1 |
+| -40 C, 1.98 V, die 2 | r2c1 | not run | r2c1, r7c13 |
+| 27 C, 1.8 V, die 2 | r3c1 | not run | r3c1 |
+| 125 C, 1.8 V, both | none | not run | none |
+
+The step of the foot moves some cells (die 2 at -40 C, 1.62 V, and die 1 at 1.8 V, go to none) and not others: r3c3, r3c6 and r6c1 of die 1 at -40 C and r3c1 of die 2 at 27 C differ with every step we tried, in the window and in the foot. Their Q - QB at the start of the ramp differs by up to 7 mV between the two power-ups of one run, from a state at the edge that is alike within picovolts on the cells and within 1.7 mV on the switch, and a ramp that starts within 1.6 ns and rises within 0.4 ns of the first. We did not find what differs at the sub-millivolt level, and we cannot tell from these runs whether it is the switch's remaining 0.3 to 1.7 mV or the time grid, which is laid from each run's own stops and so differs between the two power-ups. The fine step from 10 mV took 676 to 932 s a run against 490 to 1020 s for the row's bench; we left the row's bench as it is, because it did not take the repeat to 0 bits, and array_determinism stays on the pending list with 3 bits at -40 C (die 1) and 1 bit at 27 C (die 2).
+
+## What was not run
+
+- On the design before the repair, the supply bench's four runs of 1 ms at 125 C and of 1 ms with PWR_EN 10 us later at -40 C (stopped with the session that ran them).
+- The fine step from 50 mV at 1.62 and 1.98 V, and at 27 C and 125 C; the fine step from 10 mV with PWR_EN 10 us after the VDD ramp.
+- Corners other than tt for the determinism bench, dies other than samples 1 and 2, and off times other than 1 us.
+- A time grid laid at the same times from each edge, which would tell the grid from the switch's remaining state.
+
+Commands of the fine foot, from the top of the tree:
+
+```
+signoff sim signoff/bensup.toml determinism --corner tt --samples 2 --at temp=-40 --at vlo=0.1 --at vhi=1.29 -j 1 --out OUT/foot_m40
+signoff sim signoff/bensup.toml determinism --corner tt --samples 2 --at temp=-40 --at vlo=0.06 --at vhi=1.29 -j 2 --out OUT/foot2_m40
+```
+
+and, for the other points, a copy of the bench whose lower stop is at 10 mV (`let v_pause = 0.01`), run by `signoff sim signoff/bensup.toml determinism --corner tt --samples 2 --at temp=T [--at vdd=V] -j 2`. That copy was not committed.
