@@ -20,7 +20,10 @@ out=$2
 case "$step" in
     0|1|4|5) [ $# -eq 2 ] || { echo "hot_restart_runs: step $step takes no delay" >&2; exit 2; }
         name=s$step; delay= ;;
-    2|3) delay=${3:-50e-9}; name=s${step}_d$delay ;;
+    2|3) delay=${3:-50e-9}; name=s${step}_d$delay
+        # a delay in seconds, such as 5e-7: a swapped OUT fails here
+        echo "$delay" | grep -q -E '^[0-9.]+(e-?[0-9]+)?$' \
+            || { echo "hot_restart_runs: the delay $delay is not a time in seconds" >&2; exit 2; } ;;
     *) echo "hot_restart_runs: no step $step" >&2; exit 2 ;;
 esac
 export OMP_NUM_THREADS=1

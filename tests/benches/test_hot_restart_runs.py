@@ -66,3 +66,11 @@ def test_a_failed_call_lets_the_other_run_and_fails_the_step(tmp_path):
     done, calls = run(tmp_path, "0", str(tmp_path / "out"), fail_on="enroll")
     assert done.returncode == 1
     assert len(calls) == 2
+
+
+def test_a_delay_that_is_not_a_time_fails(tmp_path):
+    # the order STEP DELAY OUT, which took OUT for the delay
+    done, calls = run(tmp_path, "2", "5e-8", str(tmp_path / "out"))
+    assert done.returncode == 2
+    assert "not a time in seconds" in done.stderr
+    assert calls == []
