@@ -193,5 +193,5 @@ Findings raised after design work started, each with its failing case on the ext
    * - DR23
      - Two power-ups of one die of the extracted bensup_array in one run, tt, 1.8 V, without noise, differed in 3 bits at 27 C and up to 10 at -40 C, and the second ramp started 6 to 10 ns earlier at 27 C and 25 to 61 ns later at 125 C. With the first switch, a power-up 100 ns after a 1 us VDD ramp found the storage nodes at 62 and 51 mV. Enrolled at 27 C, 1.8 V, two dies restarted at 125 C differ from enrollment in 9.4 to 12.9 % before any noise, against 1.6 to 2.7 % for ideal ramps of the same length.
      - high
-     - First part, the start state: the determinism bench prints the switch's and the sequencer's nodes and Q - QB of every cell at both rising edges of PWR_EN and at the start of each ramp. The cells were cleared; the switch's amplifier floated while the header was off, the wordline foot floated above VDD, the sequencer's second stage came back 5 to 19 mV short, the reference's bias nets ran beside VDDA and CI, and a fast VDD ramp let the release come before the reference had settled. The amplifier is held reset while HEN is low, the foot is held at VDD, each delay stage finishes its slow node, the bias nets are laid out between empty tracks, a READY timer on the reference holds the first release after VDD (1.3 to 3.2 us after PWR_EN over the grid, when PWR_EN rises 100 ns after a 1 us VDD ramp), and the dummy rows are bitcells on wordlines of their own, cleared with the array, where the edge dummies kept their state through the off time. The repeat went from 2 and 0 bits to 0 and 1 at 27 C, from 7 and 5 to 3 and 0 at -40 C, from 1 and 0 to 0 and 0 at 125 C, with every storage node within nanovolts of VSS and the switch's nodes within 1.7 mV at both edges; the step ladder moves the same cells at 0.1, 0.05 and 0.025 ns in the window, a fine step from 10 mV in the ramp's foot moves some of them but not four, and what decides those is not found, so array_determinism stays pending with those figures. Second part, the hot restart: the study on four dies of the repaired array (enrolled at 27 C, 1.8 V, restarted at 125 C, 1.62 V) gives 8.6 to 16.0 % for the array's own power-up and the same for the switch's waveform replayed with the header off, 4.7 to 7.8 % for an ideal ramp 50 ns after the release, and 2.0 to 5.1 % with the wordlines low and the storage nodes held at 0 V until that ramp, so what the release leaves on the cold cells steers the enrollment. No repair yet.
+     - First part, the start state: the determinism bench prints the switch's and the sequencer's nodes and Q - QB of every cell at both rising edges of PWR_EN and at the start of each ramp. The cells were cleared; the switch's amplifier floated while the header was off, the wordline foot floated above VDD, the sequencer's second stage came back 5 to 19 mV short, the reference's bias nets ran beside VDDA and CI, and a fast VDD ramp let the release come before the reference had settled. The amplifier is held reset while HEN is low, the foot is held at VDD, each delay stage finishes its slow node, the bias nets are laid out between empty tracks, a READY timer on the reference holds the first release after VDD (1.3 to 3.2 us after PWR_EN over the grid, when PWR_EN rises 100 ns after a 1 us VDD ramp), and the dummy rows are bitcells on wordlines of their own, cleared with the array, where the edge dummies kept their state through the off time. The repeat went from 2 and 0 bits to 0 and 1 at 27 C, from 7 and 5 to 3 and 0 at -40 C, from 1 and 0 to 0 and 0 at 125 C, with every storage node within nanovolts of VSS and the switch's nodes within 1.7 mV at both edges; the step ladder moves the same cells at 0.1, 0.05 and 0.025 ns in the window, a fine step from 10 mV in the ramp's foot moves some of them but not four, and what decides those is not found, so array_determinism stays pending with those figures. Second part, the hot restart: the study on four dies of the repaired array (enrolled at 27 C, 1.8 V, restarted at 125 C, 1.62 V) gives 8.6 to 16.0 % for the array's own power-up and the same for the switch's waveform replayed with the header off, 4.7 to 7.8 % for an ideal ramp 50 ns after the release but 7.8 to 15.2 % for one 500 ns after it, and 2.0 to 5.1 % with the wordlines low and the storage nodes held at 0 V until the 50 ns ramp, so what the release leaves on the nodes, kept by a cold cell through the 600 to 700 ns before the switch's ramp and lost by a hot one, makes the hot restart. No repair yet.
      - The array start state report in runs/: the determinism bench at -40, 27 and 125 C with PWR_EN 100 ns and 10 us after a 100 us VDD ramp, the supply bench after VDD ramps of 1 us, 100 us and 1 ms with PWR_EN 100 ns, 1 us and 10 us later at -40 and 125 C, each before and after the repair, and the step ladder at -40 C, 1.62 and 1.98 V after it; array_determinism at -40, 27 and 125 C and array_off after a 1 us VDD ramp in CI; the tests of the state reader and its run script. The array hot restart report in runs/ with its steps so far (bit maps in runs/hot_restart/). Not built yet: the rest of the hot restart study (the R and C pair), its repair and the 20 dies, which stay in deliver:case:ramp_range.

@@ -38,7 +38,7 @@ Built so far:
 | determinism bench | `benches/determinism.sp`: VDD ramped with PWR_EN low, then two power-ups of bensup_array in one run without noise, with PWR_EN low for 1 us between them; steps of 0.1 ns in the decision window, which a table by temperature gives, placed between stops 50 mV below and above it; prints the bits of both power-ups, the bits that differ, and at both rising edges of PWR_EN and at the start of each ramp the switch's and the sequencer's nodes and Q - QB of every cell | row array_determinism at -40, 27 and 125 C (array start state report in runs/) |
 | array start state study | the determinism bench at -40, 27 and 125 C with PWR_EN 100 ns and 10 us after the VDD ramp, the supply bench after VDD ramps of 1 us, 100 us and 1 ms with PWR_EN 100 ns, 1 us and 10 us later, and the step ladder at -40 C, 1.62 and 1.98 V, run by `benches/study/start_state_runs.sh`; the printed state read into tables by `benches/study/start_state.py`, outside CI | storage nodes within 0.4 nV of VSS and the switch's nodes within 1.7 mV of each other at both edges; the same cells differ at steps of 0.1, 0.05 and 0.025 ns in the window, and a fine step from 10 mV moves some but not all (array start state report in runs/) |
 | array ramp restart study | the determinism bench run by `benches/study/array_restart_runs.sh`: two dies enrolled at 27 C, 1.8 V, restarted at 125 C, 1.8 V and at -40 and 125 C, 1.62 and 1.98 V after a 100 us VDD ramp with PWR_EN low, FHD by `benches/study/array_bits.py`, outside CI | 8.59 to 14.84 % FHD at 125 C (worst at 1.62 V), against 21.9 % for die j of the ramp-time study; 0.39 to 2.73 % at 27 C and -40 C; no noise (array ramp restart report in runs/) |
-| hot restart study | `benches/study/hot_restart.sh`, the bench hot_restart of `signoff/array_study.toml`: the determinism bench on bensup_array with one step's ideal sources (0 the array's own power-up, recorded; 1 the record of VDDA and CI replayed with the header's gate on VDD; 2 a linear ramp of the recorded rise, a delay after the recorded release; 3 the same with the wordlines at 0 V and the storage nodes held at 0 V until the ramp; 4 and 5 the bitlines tied to VDDA and to VSS); `benches/study/hot_restart_runs.sh` runs a step on dies 1 to 4 enrolled at 27 C, 1.8 V and restarted at 125 C, 1.62 V; `benches/study/hot_restart_map.py` gives the FHD, the repeats, a map of the differing bits and their Q - QB at the ramp's start; outside CI | steps 0 to 5 on dies 1 to 4 so far: the array's own restart at 125 C, 1.62 V differs from a 27 C, 1.8 V enrollment in 8.6 to 16.0 %, the replay changes nothing, an ideal ramp 50 ns after the release halves it, and the nodes held until that ramp give 2.0 to 5.1 %; no repair yet (array hot restart report in runs/, bit maps in runs/hot_restart/) |
+| hot restart study | `benches/study/hot_restart.sh`, the bench hot_restart of `signoff/array_study.toml`: the determinism bench on bensup_array with one step's ideal sources (0 the array's own power-up, recorded; 1 the record of VDDA and CI replayed with the header's gate on VDD; 2 a linear ramp of the recorded rise, a delay after the recorded release; 3 the same with the wordlines at 0 V and the storage nodes held at 0 V until the ramp; 4 and 5 the bitlines tied to VDDA and to VSS); `benches/study/hot_restart_runs.sh` runs a step on dies 1 to 4 enrolled at 27 C, 1.8 V and restarted at 125 C, 1.62 V; `benches/study/hot_restart_map.py` gives the FHD, the repeats, a map of the differing bits and their Q - QB at the ramp's start; outside CI | steps 0 to 5 on dies 1 to 4 so far: the array's own restart at 125 C, 1.62 V differs from a 27 C, 1.8 V enrollment in 8.6 to 16.0 %, the replay changes nothing, an ideal ramp 50 ns after the release halves it and one 500 ns after it does not, and the nodes held until the 50 ns ramp give 2.0 to 5.1 %: what the release leaves on the cold cells through the wait before the ramp makes the hot restart; no repair yet (array hot restart report in runs/, bit maps in runs/hot_restart/) |
 | decision bench | DOUT delay for a 20 mV input, on no row | 1.11 ns rising, 1.21 ns falling at ss, 1.4 V, 125 C, extracted (signoff sim, same report) |
 | PUF static noise margin model | `model/psnm.py` with its device table fitted at tt, ss and ff | not a signoff item, checked by its own tests |
 

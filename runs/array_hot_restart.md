@@ -44,7 +44,8 @@ As a check of the study's sources against a second measure, on one run without m
 
 Over the four dies the enrollment gave 49.6 to 56.3 % ones and the restart 52.3 to 59.4 %. The release (CLAMP below VDD / 2) came 90 to 98 ns after PWR_EN at 27 C and 129 to 143 ns at 125 C, VDDA reached 10 % 729 to 839 ns and 782 to 846 ns after PWR_EN, and rose in 583 to 707 ns and 545 to 672 ns. Every die repeats within 1 bit at both conditions, so every die is judged: the repaired array restarts at 125 C, 1.62 V 8.6 to 16.0 % away from its enrollment before noise, against the 4 % that the repair of this study aims at and the 12 % of fhd_enrollment. Dies 1 and 2 gave 12.89 and 9.77 % at this point on the array before the start state repair (array ramp restart report).
 
-At the start of the ramp (VDDA at 10 %), the cells that flip carry 3 to 21 mV of Q - QB at 27 C and at most 3 mV at 125 C: the cold ramp has split them in its foot, the hot one has not. Die 1's map and splits; every die's are in runs/hot_restart/, one file a step, written by the map script:
+At the start of the ramp (VDDA at 10 %), die 1's flipped cells carry 2.8 to 21 mV of Q - QB at 27 C and at most 2.9 mV at 125 C: the cold cells still hold a split when the ramp starts, the hot ones do not (steps 2 and 3 say where it comes from). Die 1's map and splits follow; every die's are in runs/hot_restart/, one file a step, written by the map script.
+
 die 1, cells that differ (x), row 0 at the top, column 0 at the left:
 
 ```
@@ -113,8 +114,18 @@ A linear VDDA ramp of each die's own recorded 10 to 90 % rise, from 0 V to VDD i
 | 50 ns | 2 | 20 / 7.81 | 0 / 0 | 2 / 12 |
 | 50 ns | 3 | 16 / 6.25 | 0 / 0 | 1 / 15 |
 | 50 ns | 4 | 16 / 6.25 | 0 / 0 | 1 / 24 |
+| 500 ns | 1 | 20 / 7.81 | 0 / 0 | 0 / 8 against 50 ns |
+| 500 ns | 2 | 30 / 11.72 | 0 / 0 | 0 / 10 against 50 ns |
+| 500 ns | 3 | 29 / 11.33 | 0 / 0 | 1 / 14 against 50 ns |
+| 500 ns | 4 | 39 / 15.23 | 0 / 0 | 0 / 23 against 50 ns |
+| 2 us | 1 | 22 / 8.59 | 0 / 0 | 0 / 2 against 500 ns |
+| 2 us | 2 | 35 / 13.67 | 0 / 0 | 1 / 4 against 500 ns |
+| 2 us | 3 | 28 / 10.94 | 0 / 0 | 2 / 1 against 500 ns |
+| 2 us | 4 | 40 / 15.62 | 0 / 0 | 0 / 1 against 500 ns |
 
 At 50 ns the ramp starts 140 to 148 ns after PWR_EN at 27 C and 179 to 193 ns at 125 C, where the switch's own ramp reached 10 % 729 to 839 and 782 to 846 ns after PWR_EN; the bench measured the same 10 to 90 % rise as the record. The enrollment keeps its bits within 1 or 2 cells, the hot restart moves 9 to 24, and the FHD falls to 4.7 to 7.8 %, about half of step 0 on every die and still above 4 %. Since the replay of step 1 kept every hot bit, what the ideal ramp removes is in the shape of the switch's own VDDA at 125 C: its foot and wait after the release, or its course through the window, where the cells' charge pulls it back (array_monotonic).
+
+At 500 ns the ramp starts 590 to 598 ns after PWR_EN at 27 C and 629 to 643 ns at 125 C, near where the switch's own ramp starts, and the FHD is back at 7.8 to 15.2 %, within 0.8 points of step 0 on every die. Against 50 ns the enrollment keeps its bits within 1 cell and the hot restart moves 8 to 23. So it is the wait between the release and the ramp, not the shape of the ramp, that makes the hot restart: a cold array keeps through the wait what the release left on its nodes, a hot one loses it. At 2 us (ramp starting 2091 to 2098 ns and 2129 to 2143 ns after PWR_EN) the FHD is 8.6 to 15.6 %, and against 500 ns at most 2 cold and 4 hot bits move: the hot cells have lost the release's kick by 500 ns, and the cold ones keep it for 2 us. The 2 us runs shared the machine with a clean-clone CI and ran one die at a time at each condition.
 
 ## Step 3: the wordlines low and the nodes held until the ramp
 
@@ -143,3 +154,24 @@ Step 0 with every bitline tied by a 0 V source to VDDA (step 4) or to VSS (step 
 Tying the bitlines to VDDA moves at most 2 bits: the column tops' precharge does not make the hot restart.
 
 Step 5 failed at every die and both conditions: with PRE_N low, as in every start-up bench, the column tops' precharge devices (two 1 um pfets a column) connect VDDA to each bitline, so bitlines tied to VSS load the switch with 32 of them, VDDA never reaches 90 % and the bench's measure of t90 ends the run in an error. The runs are void, and no FHD of step 5 is given. The step as the study's plan states it (bitlines held at VSS against the column tops' precharge) cannot be run on the array as it is; holding them at VSS with PRE_N high would change two things at once, and was not run.
+
+## Where the study points
+
+| step | FHD over dies 1 to 4 | what it says |
+| --- | --- | --- |
+| 0, own power-up | 8.6 to 16.0 % | the case, on the repaired array |
+| 1, replay | 8.6 to 16.0 % | the switch's answer to the cells does not matter |
+| 2, ideal ramp 50 ns after the release | 4.7 to 7.8 % | the switch's waveform or its timing matters |
+| 2, ideal ramp 500 ns after the release | 7.8 to 15.2 % | the wait after the release matters, not the ramp's shape |
+| 2, ideal ramp 2 us after the release | 8.6 to 15.6 % | the same as 500 ns: the hot cells have forgotten by then |
+| 3, nodes held until the ramp at 50 ns | 2.0 to 5.1 % | what the release leaves on the nodes is the cause |
+| 4, bitlines at VDDA | 9.0 to 15.6 % | the column tops' precharge does not matter |
+| 5, bitlines at VSS | void | VDDA does not rise against the precharge |
+
+The release (the wordlines fall, the clamps let go) leaves a kick on the storage nodes that differs from cell to cell. The switch's ramp starts 600 to 700 ns after the release. In that wait a cold cell keeps its kick and powers up by it; a hot cell forgets it in about 150 ns and powers up by its own mismatch. A repair therefore has to start the ramp within some tens of nanoseconds of the release, or leave nothing on the nodes when the wordlines fall: the wordlines held high, with the bitlines clamped, until VDDA begins to rise, so that the release and the start of the ramp are one event. We have not drawn or run either. With the nodes held the FHD is still 5.1 % on die 2, above the 4 % that the repair aims at, so a repair that only removes the kick may not be enough.
+
+## What was not run
+
+- The R and C pair (one die, enrollment and restart, on bensup_array extracted with R and C, DR20): at about ten times the C-only run time it did not fit this session.
+- Step 5 as a valid run (see above), and any step beyond those listed.
+- The repair, the restarts at 125 C, 1.8 and 1.98 V and at -40 C, 1.62 and 1.98 V, the step ladder's movers beside each FHD, the 20 dies at 125 C and -40 C, 1.62 V, and the array_monotonic comparison with and without the fall of VDDA (the ideal ramp of step 2 has no fall, and its FHD at 500 ns is close to step 0's, but the row's own figure was not taken on these runs).
