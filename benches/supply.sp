@@ -12,7 +12,11 @@ Power-up of bensup_array: a VDD ramp with PWR_EN low, a power-up and a power-dow
 *   edge_max_mv           the same as off_slow_mv when PWR_EN rises, and the
 *                         switch's nodes then
 *   release_hold_ns       after the VDD ramp of 1 us, PWR_EN rising to WL_EN over
-*                         half: the sequencer holds the release until READY
+*                         half: the sequencer holds the release until READY.
+*                         WL_EN stays high from READY's first rise, so this does
+*                         not show a dip of READY that restarts the release
+*   read_wait_ns          after the VDD ramp of 1 us, PWR_EN rising to VDDA over
+*                         90 % of VDD: the wait before the first read
 *   rise_ns               10 to 90 % rise time of VDDA after PWR_EN rises (row array_ramp)
 *   start_ns              time from PWR_EN to 10 % of VDDA
 *   clean_min_mv          the most negative VDDA, bitline or storage node from
@@ -135,10 +139,13 @@ foreach node $nodes
 end
 let half = 0.5 * vfull
 meas tran t_release when v(xdut.wl_en)=$&half rise=1 from=$&t_fast_up
+let high_fast = 0.9 * vfull
+meas tran t_fast90 when v(xdut.vdda)=$&high_fast rise=1 from=$&t_fast_up
 set fast = $curplot
 setplot const
 let off_fast_mv = {$fast}.off_fast * 1e3
 let release_hold_ns = ({$fast}.t_release - t_fast_up) * 1e9
+let read_wait_ns = ({$fast}.t_fast90 - t_fast_up) * 1e9
 destroy {$fast}
 
 * VDD RAMP OF TVDD, POWER-UP AND POWER-DOWN
@@ -238,6 +245,7 @@ print vdda_vdd_ramp_max_mv off_max_mv off_slow_mv edge_max_mv rise_ns start_ns c
 * the fast run's figures stand in the const plot, and print would name them so
 echo off_fast_mv = $&off_fast_mv
 echo release_hold_ns = $&release_hold_ns
+echo read_wait_ns = $&read_wait_ns
 print wl_down_ns clamp_after_wl_ns drive_after_clamp_ns clamp_after_header_ns wl_after_clamp_ns vdda_at_wl_up_mv
 .endc
 .end

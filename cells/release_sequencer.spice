@@ -8,10 +8,11 @@
 * header's gate drive starts; on a falling one the header turns off, then the
 * clamps turn on, then the wordlines rise.
 .subckt release_sequencer PWR_EN READY WL_EN CLAMP HEN VDD VSS
-* INPUT: P = PWR_EN AND (READY OR P), so a dip of READY during a power-up does
-* not end it. In the extracted array the release's edges coupled READY's timing
-* node down by 0.25 V, to the trip point, while the first power-up after a
-* fast VDD ramp was under way.
+* INPUT: P = PWR_EN AND (READY OR P), so a dip of READY during a power-up
+* keeps P and WL_EN high, but it resets both delay stages: CLAMP rises, HEN
+* falls, and the release starts over when READY rises again. In the extracted
+* array the release's edges coupled READY's timing node down by 0.25 V, to the
+* trip point, while the first power-up after a fast VDD ramp was under way.
 XB1P PN PWR_EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XB1R PN READY BK VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XB1Q BK P VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15

@@ -139,7 +139,7 @@ The plan gave the array its own supply switch, clamp and clear after cases 1 and
      - Wordlines and clamps released on one PWR_EN edge kicked VDDA, the bitlines and the storage nodes to about -0.4 V. With the release ordered, the start of the header gate drive still pulled VDDA to -0.44 V at tt, 27 C and -0.58 V at ss, -40 C, and power-down drove the gate to -0.79 V with the clamp on.
      - high
      - The tile orders release and power-down, and the gate drive must not pull VDDA below VSS. No node of the array may fall below -0.1 V during a power-up, and VDDA must rise monotonically.
-     - The supply bench on the extracted bensup_array (array power-up report in runs/), tt, ss and ff at -40 and 125 C, 1.62 and 1.98 V, with the switch that ramps VDDA on a reference and holds the clamp until the header conducts: the most negative VDDA, bitline or storage node is -88.3 mV at worst (own row array_clean, met; -60.0 mV on the schematic); VDDA is not monotonic: it steps back by 17.1 to 270.5 mV in all while the cells decide (own row array_monotonic, missed; the bench's identical cells decide together); the release order holds with 15 ns at least between the wordlines down and the clamps off; peak VDD current at power-down 0.31 to 0.82 mA. The repeat power-up without noise, after 1 us with PWR_EN low (determinism bench, own row array_determinism at tt, 1.8 V, 27 C): 3 bits of 256 differ on die 1 and none on die 2, so the row is missed; at -40 C up to 10 bits differ (array ramp restart report in runs/). The first switch on the schematic gave -63.0 mV, 9 to 516 mV of falls, and 0 and 1 bits.
+     - The supply bench on the extracted bensup_array (array power-up report in runs/), tt, ss and ff at -40 and 125 C, 1.62 and 1.98 V, with the switch that ramps VDDA on a reference and holds the clamp until the header conducts: the most negative VDDA, bitline or storage node is -88.3 mV at worst (own row array_clean, met on this die without mismatch and failing on dies with mismatch at -40 C, DR25; -60.0 mV on the schematic); VDDA is not monotonic: it steps back by 17.1 to 270.5 mV in all while the cells decide (own row array_monotonic, missed; the bench's identical cells decide together); the release order holds with 15 ns at least between the wordlines down and the clamps off; peak VDD current at power-down 0.31 to 0.82 mA. The repeat power-up without noise, after 1 us with PWR_EN low (determinism bench, own row array_determinism at tt, 1.8 V, 27 C): 3 bits of 256 differ on die 1 and none on die 2, so the row is missed; at -40 C up to 10 bits differ (array ramp restart report in runs/). The first switch on the schematic gave -63.0 mV, 9 to 516 mV of falls, and 0 and 1 bits.
    * - DR16
      - With PWR_EN low and VDD ramped over 1 ms at ff, 125 C, VDDA reached 68.7 mV while VDD was 0.14 V and the clamp driver had no supply.
      - medium
@@ -195,3 +195,8 @@ Findings raised after design work started, each with its failing case on the ext
      - high
      - First part, the start state: the determinism bench prints the switch's and the sequencer's nodes and Q - QB of every cell at both rising edges of PWR_EN and at the start of each ramp. The cells were cleared; the switch's amplifier floated while the header was off, the wordline foot floated above VDD, the sequencer's second stage came back 5 to 19 mV short, the reference's bias nets ran beside VDDA and CI, and a fast VDD ramp let the release come before the reference had settled. The amplifier is held reset while HEN is low, the foot is held at VDD, each delay stage finishes its slow node, the bias nets are laid out between empty tracks, a READY timer on the reference holds the first release after VDD (1.3 to 3.2 us after PWR_EN over the grid, when PWR_EN rises 100 ns after a 1 us VDD ramp), and the dummy rows are bitcells on wordlines of their own, cleared with the array, where the edge dummies kept their state through the off time. The repeat went from 2 and 0 bits to 0 and 1 at 27 C, from 7 and 5 to 3 and 0 at -40 C, from 1 and 0 to 0 and 0 at 125 C, with every storage node within nanovolts of VSS and the switch's nodes within 1.7 mV at both edges; the step ladder moves the same cells at 0.1, 0.05 and 0.025 ns in the window, a fine step from 10 mV in the ramp's foot moves some of them but not four, and what decides those is not found, so array_determinism stays pending with those figures. Second part, the hot restart: the study on four dies of the repaired array (enrolled at 27 C, 1.8 V, restarted at 125 C, 1.62 V) gives 8.6 to 16.0 % for the array's own power-up and the same for the switch's waveform replayed with the header off, 4.7 to 7.8 % for an ideal ramp 50 ns after the release but 7.8 to 15.2 % for one 500 ns after it, and 2.0 to 5.1 % with the wordlines low and the storage nodes held at 0 V until the 50 ns ramp, so what the release leaves on the nodes, kept by a cold cell through the 600 to 700 ns before the switch's ramp and lost by a hot one, makes the hot restart. No repair yet.
      - The array start state report in runs/: the determinism bench at -40, 27 and 125 C with PWR_EN 100 ns and 10 us after a 100 us VDD ramp, the supply bench after VDD ramps of 1 us, 100 us and 1 ms with PWR_EN 100 ns, 1 us and 10 us later at -40 and 125 C, each before and after the repair, and the step ladder at -40 C, 1.62 and 1.98 V after it; array_determinism at -40, 27 and 125 C and array_off after a 1 us VDD ramp in CI; the tests of the state reader and its run script. The array hot restart report in runs/ with its steps so far (bit maps in runs/hot_restart/). Not built yet: the rest of the hot restart study (the R and C pair), its repair and the 20 dies, which stay in deliver:case:ramp_range.
+   * - DR25
+     - With mismatch array_clean fails at -40 C; a release soon after READY rises pulls READY low and starts over.
+     - low
+     - Documents: PWR_EN after VDD is up; first read at least 6.43 us later.
+     - Supply bench read_wait_ns (array start state report).

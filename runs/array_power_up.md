@@ -59,7 +59,7 @@ Rows against these:
 | --- | --- | --- |
 | array_ramp | 400 to 800 ns | missed at 5 of 12 points: 306 ns (ff, -40 C, 1.98 V) to 1352 ns (ff, 125 C, 1.62 V) |
 | array_off | at most 1 mV | met at all 12: 0.019 mV at most |
-| array_clean | at least -100 mV | met at all 12: -63.0 mV at worst (ss, -40 C, 1.62 V) |
+| array_clean | at least -100 mV | met at all 12 without mismatch: -63.0 mV at worst (ss, -40 C, 1.62 V) |
 | array_monotonic | at most 1 mV | missed at all 12: 9.2 to 516 mV |
 
 signoff also judges each row on the layout, which is not drawn, so every row stays on the pending list.
@@ -133,7 +133,7 @@ On a rising PWR_EN the sequencer releases the bitline clamps, and HEN starts the
 | array_ramp | 400 to 800 ns | met at all 12 points: 503 to 715 ns |
 | array_monotonic | at most 1 mV | missed at all 12 points: 36.4 to 371 mV |
 | array_off | at most 1 mV | met at all 12: 0.020 mV at most |
-| array_clean | at least -100 mV | met at all 12: -60.0 mV at worst |
+| array_clean | at least -100 mV | met at all 12 without mismatch: -60.0 mV at worst |
 
 The release and power-down order are those of the sequencer, and their figures moved by at most 4 ns: with the Miller capacitors on it, the header's gate now rises 2 to 4 ns later at power-down. The smallest margins are at ff, -40 C, 1.98 V: the clamps release 26 ns after the wordlines are down, the gate drive starts 49 ns after that, the clamps turn on 79 ns after the header is off and the wordlines rise 93 ns after that. The largest VDDA during the 1 ms VDD ramp with PWR_EN low, which no row judges (design review DR16), rose at tt, 27 C, 1.8 V from 33.4 mV to 65.3 mV.
 
@@ -235,7 +235,7 @@ On the extracted array the switch ramped 3 to 13 % faster than on the schematic 
 | --- | --- | --- |
 | array_ramp | 400 to 800 ns | met at all 12 points: 457 ns (ff, 125 C, 1.98 V) to 704 ns (ss, 125 C, 1.98 V) |
 | array_off | at most 1 mV | met at all 12: 0.022 mV at most |
-| array_clean | at least -100 mV | met at all 12: -88.3 mV at worst (ss, -40 C, 1.98 V) |
+| array_clean | at least -100 mV | met at all 12 without mismatch: -88.3 mV at worst (ss, -40 C, 1.98 V) |
 | array_monotonic | at most 1 mV | missed at all 12: 17.1 to 270.5 mV, the cells' decision as on the schematic |
 
 - The release order holds at every point on the layout, with less margin than on the schematic: at ff, -40 C, 1.98 V the clamps release 15 ns after the wordlines are down (26 ns on the schematic) and the gate drive starts 52 ns after that; the clamps turn on 89 ns or more after the header is off and the wordlines rise 99 ns or more after that. VDDA is within 22.7 mV of VSS when the wordlines rise (ss, 125 C, 1.98 V).

@@ -157,9 +157,30 @@ The supply bench after VDD ramps of 1 us, 100 us and 1 ms with PWR_EN 100 ns, 1 
 | 125 C | 100 us | 30 mV | 0.0045 mV | 0.00024 mV | 0.00023 mV | 0.00023 mV | 78.3 / 78.3 / 78.3 ns | 625 / 625 / 625 ns |
 | 125 C | 1 ms | 5.4 mV | 0.00066 mV | 0.00023 mV | 0.00023 mV | 0.00023 mV | 78 / 78 / 78 ns | 625 / 625 / 625 ns |
 
-- 100 ns after a 1 us VDD ramp the nodes are at 0.043 mV at -40 C and 0.0041 mV at 125 C (0.49 and 1.10 mV before), and VDDA rises in 596 and 628 ns (156 and 196 ns before), because the release waits for READY: WL_EN falls 1993 ns after PWR_EN at -40 C and 2321 ns at 125 C, against 45.5 and 78.3 ns once READY is up. Over the supply bench's grid (tt, ss and ff, 1.62 and 1.98 V, -40 and 125 C), with PWR_EN 100 ns after a 1 us VDD ramp, the release came 1267 to 3235 ns after PWR_EN, so at most 3.34 us after VDD reached its final value. For the datasheet: a release asked for within about 3.4 us of the end of the VDD ramp is held until then; PWR_EN may rise at any time after VDD.
+- 100 ns after a 1 us VDD ramp the nodes are at 0.043 mV at -40 C and 0.0041 mV at 125 C (0.49 and 1.10 mV before), and VDDA rises in 596 and 628 ns (156 and 196 ns before), because the release waits for READY: WL_EN falls 1993 ns after PWR_EN at -40 C and 2321 ns at 125 C, against 45.5 and 78.3 ns once READY is up. Over the supply bench's grid (tt, ss and ff, 1.62 and 1.98 V, -40 and 125 C), with PWR_EN 100 ns after a 1 us VDD ramp, the release came 1267 to 3235 ns after PWR_EN, so at most 3.34 us after VDD reached its final value. WL_EN rises with READY's first edge and stays, so these times do not show READY falling again and the release starting over; the time from PWR_EN to VDDA at 90 %, which does, is the wait before the first read that the project overview gives in its opening paragraphs. PWR_EN may rise at any time after VDD has reached its final value.
 - VDDA rises further during a fast VDD ramp with PWR_EN low than before (339 mV at -40 C against 260 mV), and the array's nodes end a 1 us VDD ramp at up to 1.03 mV, but the clamp takes every node below 0.05 mV within 100 ns. array_off now judges the 1 us VDD ramp with PWR_EN 100 ns later at every point of its grid.
 - The rise after PWR_EN no longer depends on the VDD ramp or the hold: 584 to 596 ns at -40 C and 625 to 629 ns at 125 C at every point.
+
+### The wait before the first read
+
+bensup_array has no output that says VDDA is up. The supply bench's fast run (VDD over 1 us, PWR_EN 100 ns later, 8 us long) prints the time from PWR_EN to VDDA at 90 % of VDD (`read_wait_ns`) beside the release's hold (`release_hold_ns`, PWR_EN to WL_EN at half). Over the bench's grid, one die without mismatch, run by `signoff sim signoff/bensup.toml supply -j 6` on the commit that added the figure:
+
+| corner | temp | VDD | PWR_EN to WL_EN (ns) | PWR_EN to VDDA at 90 % (ns) |
+| --- | --- | --- | --- | --- |
+| tt | -40 C | 1.62 V | 2655.3 | 4997.5 |
+| tt | -40 C | 1.98 V | 1521.5 | 3673.3 |
+| tt | 125 C | 1.62 V | 2774.9 | 5560.1 |
+| tt | 125 C | 1.98 V | 1872.0 | 4339.4 |
+| ss | -40 C | 1.62 V | 3211.7 | 5542.6 |
+| ss | -40 C | 1.98 V | 1812.5 | 4229.0 |
+| ss | 125 C | 1.62 V | 3234.8 | 6433.7 |
+| ss | 125 C | 1.98 V | 2113.4 | 4943.1 |
+| ff | -40 C | 1.62 V | 2213.6 | 4409.7 |
+| ff | -40 C | 1.98 V | 1266.9 | 3205.2 |
+| ff | 125 C | 1.62 V | 2353.8 | 4836.4 |
+| ff | 125 C | 1.98 V | 1592.0 | 3719.6 |
+
+The longest, 6.43 us at ss, 1.62 V, 125 C, is the wait before the first read. VDDA reaches 90 % 1.9 to 3.2 us after WL_EN here, against 1.0 to 1.8 us after PWR_EN (start and rise added) in the bench's slow run, where READY has long been up, because READY falls again: CLAMP's fall pulls READY's timing node T back under the trip point of the inverter after it, READY low holds both delay stages reset, so CLAMP rises, HEN stays low and the release starts over. At ss, 1.62 V, 125 C we ran the fast part of the same deck once more with READY, T, WL_EN, CLAMP and HEN written out: READY rose 11 times from 3232 ns after PWR_EN, CLAMP fell 11 times, the last at 4936 ns, and HEN rose at 5083 ns; at CLAMP's first fall T went from 0.65 to 0.55 V and READY fell to -0.1 V. VDDA's written samples cross 90 % between 6433.2 and 6443.2 ns, against the bench's interpolated 6433.7 ns. Dies with mismatch were not timed.
 
 ### What remains of the repeat
 
