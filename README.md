@@ -2,7 +2,7 @@
 
 BENSUP is a 16x16 SRAM start-up tile on SKY130 for a microcontroller that derives a device key from the 256 power-up values of its cells. The tile holds the bitcell array in a tap ring, bitline precharge, wordline drivers, a 4:1 column mux, four latch-type sense amplifiers with output latches and four write drivers. Every device is a sky130_fd_pr nfet_01v8 or pfet_01v8 under the ordinary logic rules, and every layout is drawn by our own Magic Tcl generators.
 
-The controller reads each of the 64 four-bit words once after every supply ramp. All control inputs are inactive at 0 V, so the cells power up isolated from the bitlines and settle to the value that their own mismatch prefers. PWR_EN must rise only after VDD has reached its final value. bensup_array has no output that says VDDA is up, so the controller waits a fixed time after PWR_EN rises before its first read: at least 6.43 us, the longest time from PWR_EN to VDDA at 90 % over the supply bench's grid (tt, ss and ff at 1.62 and 1.98 V, -40 and 125 C, PWR_EN 100 ns after a 1 us VDD ramp, one die without mismatch), reached at ss, 1.62 V, 125 C; dies with mismatch were not timed (array start state report in runs/).
+The controller reads each of the 64 four-bit words once after every supply ramp. All control inputs are inactive at 0 V, so the cells power up isolated from the bitlines and settle to the value that their own mismatch prefers. PWR_EN must rise only after VDD has reached its final value. bensup_array has no output that says VDDA is up, so the controller waits a fixed time after PWR_EN rises before its first read: at least 6.43 us, the longest time from PWR_EN to VDDA at 90 % over the supply bench's grid (tt, ss and ff at 1.62 and 1.98 V, -40 and 125 C, PWR_EN 100 ns after a 1 us VDD ramp, one die without mismatch), reached at ss, 1.62 V, 125 C; two dies with mismatch took 4.89 and 5.56 us at ss, 1.62 V, -40 C and 5.53 and 6.35 us at ss, 1.62 V, 125 C (array start state report in runs/).
 
 ## Status
 
@@ -16,7 +16,7 @@ Built so far:
 | edge_dummy | the bitcell with its access gates on VSS and the wordline passing through unconnected, schematic, Magic Tcl generator | its own tests; array_core no longer uses it (its cells kept their state through the off time, array start state report in runs/) |
 | tiler | `tools/tile.tcl`: arrays of 1x1 to 16x16 bitcells with a dummy on every side in a tap ring, the latch-up reach along the well strips checked against 15 um and a strap row placed where the ring does not reach | its own tests (`tests/test_tile.tcl`) |
 | array_core | 16x16 bitcells, dummy rows of bitcells on wordlines of their own (WLDB, WLDT) and dummy columns of tied-off bitcells, tap ring, built by the tiler; netlist typed by `cells/array_netlist.tcl` | drc, lvs, pex (C only) |
-| bensup_array | the array core on VDDA with the supply switch (PMOS header whose gate an error amplifier drives so that VDDA follows a reference ramp, NMOS clamp, a READY timer on the reference, the amplifier held reset while the header is off), the release sequencer (the first release after VDD waits for READY; a release soon after READY's first rise can pull READY low again, and each dip restarts the release), sixteen wordline drivers with one shared foot held at VDD while WL_EN is low, two drivers for the dummy rows and sixteen column tops (precharge from VDDA, bitline clamps); schematic typed by `cells/bensup_array_netlist.tcl`, layout generated from that schematic by `layout/bensup_array.tcl` on the row generator `layout/rows.tcl` | drc, lvs, pex (C only); its own rows on the extracted array at tt, ss and ff on the supply and temperature grid: array_ramp (483 to 724 ns against 400 to 800 ns), array_off (at most 0.042 mV, after a 1 ms VDD ramp and 100 ns after a 1 us one) met, array_clean met on a die without mismatch (at least -89.1 mV) and failing on dies with mismatch at -40 C, array_monotonic missed (17.8 to 325 mV: VDDA steps back while the 256 identical cells decide together) (array start state report in runs/); array_determinism missed at tt, 1.8 V: the second power-up of a run differs from the first in 3 bits on die 1 at -40 C and 1 bit on die 2 at 27 C, none at 125 C, with every node alike at both edges; the step in the window does not move those cells, a finer step in the ramp's foot moves some of them, and what decides the rest is not found (same report) |
+| bensup_array | the array core on VDDA with the supply switch (PMOS header whose gate an error amplifier drives so that VDDA follows a reference ramp, NMOS clamp, a READY timer on the reference, the amplifier held reset while the header is off), the release sequencer (the first release after VDD waits for READY; a release soon after READY's first rise can pull READY low again, and each dip restarts the release), sixteen wordline drivers with one shared foot held at VDD while WL_EN is low, two drivers for the dummy rows and sixteen column tops (precharge from VDDA, bitline clamps); schematic typed by `cells/bensup_array_netlist.tcl`, layout generated from that schematic by `layout/bensup_array.tcl` on the row generator `layout/rows.tcl` | drc, lvs, pex (C only); its own rows on the extracted array at tt, ss and ff on the supply and temperature grid: array_ramp (483 to 724 ns against 400 to 800 ns), array_off (at most 0.042 mV, after a 1 ms VDD ramp and 100 ns after a 1 us one) met, array_clean met on a die without mismatch (at least -89.1 mV) and failing on dies with mismatch at -40 C (-102.9 and -101.5 mV on two dies at ss, 1.62 V), array_monotonic missed (17.8 to 325 mV: VDDA steps back while the 256 identical cells decide together) (array start state report in runs/); array_determinism missed at tt, 1.8 V: the second power-up of a run differs from the first in 3 bits on die 1 at -40 C and 1 bit on die 2 at 27 C, none at 125 C, with every node alike at both edges; the step in the window does not move those cells, a finer step in the ramp's foot moves some of them, and what decides the rest is not found (same report) |
 | bitcell_probe | 3x3 bitcells in their tap ring, centre cell's Q and QB as ports, built by the tiler with no dummies | drc, lvs, pex |
 | snm bench | read butterfly of two extracted bitcell_probe copies, a gear ramp, largest square by `benches/snm_square.py` | read_snm met: 247 mV mean minus 3 sigma at ss, 1.4 V, -40 C (at least 40 mV) |
 | crossings | snm and offset at ss with low and ff with high R and C, fs and sf, -40 and 125 C, by `signoff sim signoff/crossings.toml` outside CI | both rows met at every crossing: read SNM 146 mV worst (sf, 125 C), offset sigma 4.99 mV worst (crossings report in runs/) |
@@ -34,7 +34,7 @@ Built so far:
 | noise subcircuits | `benches/noise/storage_noise.spice`: a unit trnoise on each storage node scaled by the density table at the array supply and temperature, and the kT/C charge of the pair at each power-up; per-process sizing `benches/noise/process_*.spice` (density, trnoise step and window by temperature, node capacitances) written by `benches/noise_models.tcl`; one instance on every storage node of array_core in `benches/noise/array_core_noise.spice`, written by `benches/noise_instances.tcl` | steps of 2.79 to 4.45 ns from the decision window of 500 ns to 1 us ramps (noise sizing report in runs/) |
 | noise bench | each trnoise source against `.noise` at three static supplies of the decision window, inverter at its trip point, in one measuring band; run through `benches/noise_run.sh`, which gives the deck the sizing of its process | noise_match met at tt, ss and ff: 18 values from 0.924 to 1.046 (at least 0.8, at most 1.25); the noise_scaled fault (one source at ten times) is listed to fail it (noise sizing report in runs/) |
 | kT/C bench | a known 3 mV injected through the kT/C pulse at a supply of 0.1 V, and two power-ups of one run | the project's rows ktc_injection met (1.1 to 1.8 % against at most 5 %) and ktc_fresh_draws met at tt, ss and ff (same report) |
-| supply bench | `benches/supply.sp`: first a VDD ramp of 1 us with PWR_EN 100 ns after it (the largest array node at that edge, and the release's hold after VDD), then VDD ramped over 1 ms with PWR_EN low, a power-up and a power-down of bensup_array; prints the rise time of VDDA, the largest array node at the end of the VDD ramps and at the rising edge of PWR_EN, the switch's nodes at that edge, the most negative array node, the falls of VDDA, the largest VDDA during the VDD ramp, the sequencer's delays, the peak VDD current at power-down, and after the 1 us VDD ramp the time from PWR_EN to VDDA at 90 % (the wait before the first read) | rows array_ramp, array_off, array_clean and array_monotonic (array start state report in runs/) |
+| supply bench | `benches/supply.sp`: first a VDD ramp of 1 us with PWR_EN 100 ns after it (the largest array node at that edge, and the release's hold after VDD), then VDD ramped over 1 ms with PWR_EN low, a power-up and a power-down of bensup_array; prints the rise time of VDDA, the largest array node at the end of the VDD ramps and at the rising edge of PWR_EN, the switch's nodes at that edge, the most negative array node, the falls of VDDA, the largest VDDA during the VDD ramp, the sequencer's delays, the peak VDD current at power-down, and after the 1 us VDD ramp the time from PWR_EN to VDDA at 90 % (the wait before the first read); `signoff/supply_mismatch.toml` runs it on two dies with mismatch at ss, 1.62 V, -40 and 125 C, outside CI | rows array_ramp, array_off, array_clean and array_monotonic (array start state report in runs/) |
 | determinism bench | `benches/determinism.sp`: VDD ramped with PWR_EN low, then two power-ups of bensup_array in one run without noise, with PWR_EN low for 1 us between them; steps of 0.1 ns in the decision window, which a table by temperature gives, placed between stops 50 mV below and above it; prints the bits of both power-ups, the bits that differ, and at both rising edges of PWR_EN and at the start of each ramp the switch's and the sequencer's nodes and Q - QB of every cell | row array_determinism at -40, 27 and 125 C (array start state report in runs/) |
 | array start state study | the determinism bench at -40, 27 and 125 C with PWR_EN 100 ns and 10 us after the VDD ramp, the supply bench after VDD ramps of 1 us, 100 us and 1 ms with PWR_EN 100 ns, 1 us and 10 us later, and the step ladder at -40 C, 1.62 and 1.98 V, run by `benches/study/start_state_runs.sh`; the printed state read into tables by `benches/study/start_state.py`, outside CI | storage nodes within 0.4 nV of VSS and the switch's nodes within 1.7 mV of each other at both edges; the same cells differ at steps of 0.1, 0.05 and 0.025 ns in the window, and a fine step from 10 mV moves some but not all (array start state report in runs/) |
 | array ramp restart study | the determinism bench run by `benches/study/array_restart_runs.sh`: two dies enrolled at 27 C, 1.8 V, restarted at 125 C, 1.8 V and at -40 and 125 C, 1.62 and 1.98 V after a 100 us VDD ramp with PWR_EN low, FHD by `benches/study/array_bits.py`, outside CI | 8.59 to 14.84 % FHD at 125 C (worst at 1.62 V), against 21.9 % for die j of the ramp-time study; 0.39 to 2.73 % at 27 C and -40 C; no noise (array ramp restart report in runs/) |

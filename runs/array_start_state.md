@@ -180,7 +180,20 @@ bensup_array has no output that says VDDA is up. The supply bench's fast run (VD
 | ff | 125 C | 1.62 V | 2353.8 | 4836.4 |
 | ff | 125 C | 1.98 V | 1592.0 | 3719.6 |
 
-The longest, 6.43 us at ss, 1.62 V, 125 C, is the wait before the first read. VDDA reaches 90 % 1.9 to 3.2 us after WL_EN here, against 1.0 to 1.8 us after PWR_EN (start and rise added) in the bench's slow run, where READY has long been up, because READY falls again: CLAMP's fall pulls READY's timing node T back under the trip point of the inverter after it, READY low holds both delay stages reset, so CLAMP rises, HEN stays low and the release starts over. At ss, 1.62 V, 125 C we ran the fast part of the same deck once more with READY, T, WL_EN, CLAMP and HEN written out: READY rose 11 times from 3232 ns after PWR_EN, CLAMP fell 11 times, the last at 4936 ns, and HEN rose at 5083 ns; at CLAMP's first fall T went from 0.65 to 0.55 V and READY fell to -0.1 V. VDDA's written samples cross 90 % between 6433.2 and 6443.2 ns, against the bench's interpolated 6433.7 ns. Dies with mismatch were not timed.
+The longest, 6.43 us at ss, 1.62 V, 125 C, is the wait before the first read. VDDA reaches 90 % 1.9 to 3.2 us after WL_EN here, against 1.0 to 1.8 us after PWR_EN (start and rise added) in the bench's slow run, where READY has long been up, because READY falls again: CLAMP's fall pulls READY's timing node T back under the trip point of the inverter after it, READY low holds both delay stages reset, so CLAMP rises, HEN stays low and the release starts over. At ss, 1.62 V, 125 C we ran the fast part of the same deck once more with READY, T, WL_EN, CLAMP and HEN written out: READY rose 11 times from 3232 ns after PWR_EN, CLAMP fell 11 times, the last at 4936 ns, and HEN rose at 5083 ns; at CLAMP's first fall T went from 0.65 to 0.55 V and READY fell to -0.1 V. VDDA's written samples cross 90 % between 6433.2 and 6443.2 ns, against the bench's interpolated 6433.7 ns.
+
+### Dies with mismatch
+
+CI runs the supply bench on one die without mismatch, whose 256 cells are identical. `signoff sim signoff/supply_mismatch.toml supply -j 4` runs it on samples 1 and 2 with mismatch at ss, 1.62 V, where array_clean's figure was lowest (-40 C) and the wait longest (125 C), on the same commit:
+
+| temp | sample | most negative node (mV) | PWR_EN to WL_EN (ns) | PWR_EN to VDDA at 90 % (ns) | rise 10 to 90 % (ns) |
+| --- | --- | --- | --- | --- | --- |
+| -40 C | 1 | -102.9 | 2706.6 | 4892.2 | 595 |
+| -40 C | 2 | -101.5 | 3177.5 | 5555.7 | 752 |
+| 125 C | 1 | -64.9 | 2824.9 | 5531.4 | 620 |
+| 125 C | 2 | -63.0 | 3235.0 | 6351.9 | 727 |
+
+Both dies are below array_clean's -100 mV at -40 C, where the die without mismatch gives -87.1 mV at this point; we did not trace which node or which edge gives the figure. The row judges the die without mismatch and stays met; we made no repair, and -103 mV is far from forward-biasing a junction. Both dies reach 90 % within the 6.43 us of the die without mismatch; two dies are not a bound, and other samples were not run.
 
 ### What remains of the repeat
 
