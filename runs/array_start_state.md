@@ -184,7 +184,7 @@ The longest, 6.43 us at ss, 1.62 V, 125 C, is the wait before the first read. VD
 
 ### Dies with mismatch
 
-CI runs the supply bench on one die without mismatch, whose 256 cells are identical. `signoff sim signoff/supply_mismatch.toml supply -j 4` runs it on samples 1 and 2 with mismatch at ss, 1.62 V, where array_clean's figure was lowest (-40 C) and the wait longest (125 C), on the same commit:
+CI runs the supply bench on one die without mismatch, whose 256 cells are identical. `signoff sim signoff/supply_mismatch.toml supply --corner ss --at vdd=1.62 --at temp=-40,125 -j 6` runs it on samples 1 and 2 with mismatch at ss, 1.62 V: at 125 C, where the wait was longest without mismatch, and at -40 C. Without mismatch, array_clean's figure is lowest at ss, 1.98 V, -40 C (-89.1 mV), a point we did not run with mismatch. The same run gives the die without mismatch -87.1 mV and 5542.6 ns at -40 C, 6433.7 ns at 125 C, as the grid above.
 
 | temp | sample | most negative node (mV) | PWR_EN to WL_EN (ns) | PWR_EN to VDDA at 90 % (ns) | rise 10 to 90 % (ns) |
 | --- | --- | --- | --- | --- | --- |
@@ -193,7 +193,7 @@ CI runs the supply bench on one die without mismatch, whose 256 cells are identi
 | 125 C | 1 | -64.9 | 2824.9 | 5531.4 | 620 |
 | 125 C | 2 | -63.0 | 3235.0 | 6351.9 | 727 |
 
-Both dies are below array_clean's -100 mV at -40 C, where the die without mismatch gives -87.1 mV at this point; we did not trace which node or which edge gives the figure. The row judges the die without mismatch and stays met; we made no repair, and -103 mV is far from forward-biasing a junction. Both dies reach 90 % within the 6.43 us of the die without mismatch; two dies are not a bound, and other samples were not run.
+Both dies are below array_clean's -100 mV at -40 C; we did not trace which node or which edge gives the figure. The row judges the die without mismatch and stays met; we made no repair, and -103 mV is far from forward-biasing a junction. Both dies reach 90 % within the 6.43 us of the die without mismatch; two dies are not a bound, and other samples were not run.
 
 ### What remains of the repeat
 
